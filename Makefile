@@ -1,0 +1,37 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/eldrail.toml
+PYTHON ?= python3
+
+BLOCKS := $(wildcard spice/*.spice)
+BENCHES := $(wildcard benches/*.sp)
+
+.PHONY: all build main test signoff corners clean
+
+all: build
+
+# netlists and configuration are read and checked, nothing is simulated
+build: build/netlists.ok
+
+build/netlists.ok: $(BLOCKS) $(BENCHES) $(CONFIG) signoff/eldrail.limits.toml signoff/corners.toml
+	@mkdir -p build
+	$(SIGNOFF) validate $(CONFIG)
+	@touch $@
+
+# the whole regulator at typical: power-up and the load step
+main: build
+	$(SIGNOFF) sim $(CONFIG) function --corner typical
+	$(SIGNOFF) sim $(CONFIG) load_step --corner typical
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+# block benches at the crossings of the ranges, outside CI
+corners: build
+	$(SIGNOFF) sim $(CONFIG) stability --corner slow --at vdd=3.6
+	$(SIGNOFF) sim $(CONFIG) stability --corner fast --at vdd=2.1
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+* eldrail output over input and load
+.include ../spice/eldrail.spice
+.param vdd=3.3
+
+vsup vsup 0 {vdd}
+rsup vsup vin 0.5
+vref0 vref_src 0 1.2
+rref vref_src vref 10k
+
+xdut vin vout vref pgood 0 eldrail
+iload vout 0 dc 100u
+
+.control
+set num_threads=1
+save v(vout) v(xdut.xloop.gate)
+* input inner, load outer: 0.1, 10.05 and 20 mA
+dc vsup 2.1 3.6 0.1 iload 100u 20m 9.95m
+let vo = v(vout)
+let vout_min_v = vecmin(vo)
+let vout_max_v = vecmax(vo)
+echo "vout_min_v = $&vout_min_v"
+echo "vout_max_v = $&vout_max_v"
+let light = vo[0,15]
+let heavy = vo[32,47]
+let drop = light - heavy
+let load_reg_uv_per_ma = vecmax(drop)*1e6/19.9
+echo "load_reg_uv_per_ma = $&load_reg_uv_per_ma"
+let gate = v(xdut.xloop.gate)
+let gate_20ma_2v1 = gate[32]
+echo "gate_20ma_2v1 = $&gate_20ma_2v1"
+.endc
+.end

@@ -1,0 +1,62 @@
+* eldrail load step 0.1 to 20 mA and back, 1 us edges
+.include ../spice/eldrail.spice
+.param vdd=3.3
+
+vsup vsup 0 {vdd}
+rsup vsup vin 0.5
+vref0 vref_src 0 1.2
+rref vref_src vref 10k
+
+xdut vin vout vref pgood 0 eldrail
+iload vout 0 pwl(0 100u 10u 100u 11u 20m 30u 20m 31u 100u 50u 100u)
+
+.control
+set num_threads=1
+save v(vout) v(xdut.xloop.gate) v(xdut.xloop.xcore.x)
+tran 5n 50u 0 5n
+
+* rising load at 10 us
+meas tran before_up find v(vout) at=10u
+meas tran final_up find v(vout) at=29.9u
+meas tran low_up min v(vout) from=10u to=30u
+meas tran high_up max v(vout) from=10u to=30u
+let undershoot_mv = (before_up - low_up)*1000
+let rebound_up_mv = (high_up - before_up)*1000
+echo "undershoot_mv = $&undershoot_mv"
+echo "rebound_up_mv = $&rebound_up_mv"
+let settle_sig = v(vout)
+let settle_final = final_up
+let settle_band = 0.018
+let settle_from = 10u
+let settle_to = 29.9u
+.include measure/settle.inc
+let settle_up_us = settle_us
+echo "settle_up_us = $&settle_up_us"
+
+* falling load at 30 us
+meas tran before_down find v(vout) at=30u
+meas tran final_down find v(vout) at=49.9u
+meas tran high_down max v(vout) from=30u to=50u
+meas tran low_down min v(vout) from=30u to=50u
+let overshoot_mv = (high_down - before_down)*1000
+let rebound_down_mv = (before_down - low_down)*1000
+echo "overshoot_mv = $&overshoot_mv"
+echo "rebound_down_mv = $&rebound_down_mv"
+let settle_final = final_down
+let settle_from = 30u
+let settle_to = 49.9u
+.include measure/settle.inc
+let settle_down_us = settle_us
+echo "settle_down_us = $&settle_down_us"
+
+* travel of x and of the gate over both edges
+meas tran x_max max v(xdut.xloop.xcore.x) from=10u to=50u
+meas tran x_min min v(xdut.xloop.xcore.x) from=10u to=50u
+meas tran gate_max max v(xdut.xloop.gate) from=10u to=50u
+meas tran gate_min min v(xdut.xloop.gate) from=10u to=50u
+let x_travel_mv = (x_max - x_min)*1000
+let gate_travel_mv = (gate_max - gate_min)*1000
+echo "x_travel_mv = $&x_travel_mv"
+echo "gate_travel_mv = $&gate_travel_mv"
+.endc
+.end

@@ -1,0 +1,55 @@
+* eldrail power cycle with power-good
+.include ../spice/eldrail.spice
+.param vdd=3.3
+
+* 0 to vdd in 10 us, hold, back to 0 in 10 us
+vsup vsup 0 pwl(0 0 10u {vdd} 60u {vdd} 70u 0)
+rsup vsup vin 0.5
+vref0 vref_src 0 1.2
+rref vref_src vref 10k
+
+xdut vin vout vref pgood 0 eldrail
+* 20 mA at 1.8 V
+rload vout 0 90
+
+.control
+set num_threads=1
+save v(vout) v(pgood) v(xdut.xloop.gate) v(vin)
+tran 20n 80u 0 20n
+
+* power-up settling and overshoot, against the output at the end of the hold
+meas tran vout_final find v(vout) at=59u
+let settle_sig = v(vout)
+let settle_final = vout_final
+let settle_band = 0.018
+let settle_from = 0
+let settle_to = 59u
+.include measure/settle.inc
+echo "settle_us = $&settle_us"
+meas tran vout_peak max v(vout) from=0 to=59u
+let overshoot_mv = (vout_peak - vout_final)*1000
+echo "overshoot_mv = $&overshoot_mv"
+
+* power-good
+let rises_sig = v(pgood)
+let rises_level = 0.9
+.include measure/rises.inc
+echo "pg_rises = $&rises_count"
+meas tran pg_rise_v find v(vout) when v(pgood)=0.9 rise=1
+meas tran pg_fall_t when v(pgood)=0.9 fall=1 from=60u
+meas tran pg_fall_v find v(vout) at=pg_fall_t
+let vout_slope = deriv(v(vout))
+meas tran pg_fall_slope find vout_slope at=pg_fall_t
+let pg_fall_slope_v_per_us = pg_fall_slope*1e-6
+echo "pg_fall_slope_v_per_us = $&pg_fall_slope_v_per_us"
+
+* gate lag, from the output first reaching regulation until the gate is within 50 mV of its held value
+meas tran gate_final find v(xdut.xloop.gate) at=59u
+meas tran vout_reached when v(vout)=1.782 rise=1
+let gate_lag_at = vout_reached
+let gate_near = gate_final - 0.05
+meas tran gate_lag_at when v(xdut.xloop.gate)=$&gate_near rise=1 from=$&vout_reached
+let gate_lag_us = (gate_lag_at - vout_reached)*1e6
+echo "gate_lag_us = $&gate_lag_us"
+.endc
+.end

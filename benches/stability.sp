@@ -1,0 +1,85 @@
+* eldrail loop margins, broken at the pass device's drain, and the x servo's margin
+.include ../spice/eldrail.spice
+.param vdd=3.3
+
+vsup vsup 0 {vdd}
+rsup vsup vin 0.5
+vref0 vref_src 0 1.2
+rref vref_src vref 10k
+
+xdut vin vout drain vref pgood 0 eldrail_open
+iload vout 0 dc 100u
+
+* tian probe at the pass drain, the pass side first
+vprobe drain vout dc 0 ac 1
+iprobe 0 drain dc 0 ac 0
+
+* x servo probe: a test current into x, and a large capacitor that can hold the hold node at ac ground
+iservo 0 xdut.xcore.x dc 0 ac 0
+vnull null 0 dc 0
+cnull xdut.xcore.xfvf.h null 1e-18
+
+.control
+set num_threads=1
+save v(drain) i(vprobe) v(xdut.xcore.x)
+
+* main loop at 0.1 mA
+ac dec 40 100 10g
+let tv1 = v(drain)
+let ti1 = i(vprobe)
+set tianplot = $curplot
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 100 10g
+let tv2 = v(drain)
+let ti2 = i(vprobe)
+.include measure/tian.inc
+let pm_light_deg = loop_pm_deg
+let gm_light_db = loop_gm_db
+let fc_light_hz = loop_fc_hz
+echo "pm_light_deg = $&pm_light_deg"
+echo "gm_light_db = $&gm_light_db"
+echo "fc_light_hz = $&fc_light_hz"
+
+* x servo at 0.1 mA, by the ratio of x's impedance with the servo held and free
+* holding the hold node to ac ground also loads x with the hold resistor, so the loop gain reads slightly low
+alter iprobe ac = 0
+alter iservo ac = 1
+ac dec 40 1 100meg
+let zfree = v(xdut.xcore.x)
+set servoplot = $curplot
+alter cnull c = 1
+ac dec 40 1 100meg
+let zheld = v(xdut.xcore.x)
+let zfree = {$servoplot}.zfree
+let tloop = zheld/zfree - 1
+.include measure/margins.inc
+let servo_pm_deg = loop_pm_deg
+let servo_fc_hz = loop_fc_hz
+echo "servo_pm_deg = $&servo_pm_deg"
+echo "servo_fc_hz = $&servo_fc_hz"
+alter cnull c = 1e-18
+alter iservo ac = 0
+
+* main loop at 20 mA
+alter iload dc = 20m
+alter vprobe ac = 1
+alter iprobe ac = 0
+ac dec 40 100 10g
+let tv1 = v(drain)
+let ti1 = i(vprobe)
+set tianplot = $curplot
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 100 10g
+let tv2 = v(drain)
+let ti2 = i(vprobe)
+.include measure/tian.inc
+let pm_heavy_deg = loop_pm_deg
+let gm_heavy_db = loop_gm_db
+let fc_heavy_hz = loop_fc_hz
+echo "pm_heavy_deg = $&pm_heavy_deg"
+echo "gm_heavy_db = $&gm_heavy_db"
+echo "fc_heavy_hz = $&fc_heavy_hz"
+.endc
+.end

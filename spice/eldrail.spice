@@ -1,0 +1,35 @@
+.subckt eldrail vin vout vref pgood vss
+xloop vin vout vout vref pgood vss eldrail_open
+.ends eldrail
+
+* the regulator with the pass device's drain brought out, so the stability testbench can break the loop there
+.subckt eldrail_open vin vout drain vref pgood vss
+xbias vin_bias vss ib_ea ib_fvf ib_pg eldrail_bias
+xcore vin_core vss vref_core fb vout_sense gate ib_ea ib_fvf eldrail_core
+xpass vin gate drain eldrail_pass
+xdiv vout_sense vss fb pg_rise pg_fall eldrail_divider
+xpg vin_bias vss vref_core pg_rise pg_fall ib_pg pgood eldrail_pgood
+xcout vout vss eldrail_cout
+
+* supply feeds
+* the quiet blocks take vin on their own met3 run, away from the pass device's 20 mA
+rvin_core vin vin_core sky130_fd_pr__res_generic_m3 w=2 l=200
+rvin_bias vin vin_bias sky130_fd_pr__res_generic_m3 w=2 l=300
+
+* output sense
+* the divider and the fvf sense vout at the load capacitor, not at the pass device
+rsense vout vout_sense sky130_fd_pr__res_generic_m2 w=2 l=100
+rvref vref vref_core sky130_fd_pr__res_generic_m2 w=1 l=200
+
+* wire loads
+cwire_gate gate vss 0.2p
+cwire_fb fb vss 30f
+cwire_vref vref_core vss 50f
+cwire_sense vout_sense vss 50f
+cwire_pg pg_rise vss 20f
+cwire_pgf pg_fall vss 20f
+cwire_pgood pgood vss 50f
+cwire_ibea ib_ea vss 30f
+cwire_ibfvf ib_fvf vss 30f
+cwire_ibpg ib_pg vss 30f
+.ends eldrail_open

@@ -1,0 +1,52 @@
+.subckt eldrail_bias vin vss ib_ea ib_fvf ib_pg
+
+* pmos mirror
+* w/l 0.35 keeps the mirror in strong inversion for a low drain sensitivity, and leaves xmn2 0.19 V at 1.7 V, ss, -40 C
+xmp1 ngate pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=10 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmp2 pgate pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=10 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* nmos pair, k = 8
+* 1 uA in moderate inversion, long for a low drain sensitivity
+xmn1 ngate ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* eight separate units of xmn1, so that the ratio holds under mismatch
+xmn2a pgate ngate nsource vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn2b pgate ngate nsource vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn2c pgate ngate nsource vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn2d pgate ngate nsource vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn2e pgate ngate nsource vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn2f pgate ngate nsource vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn2g pgate ngate nsource vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn2h pgate ngate nsource vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* about 81 kohm, 81 mV at the 1 uA that gives 2 uA on ib_ea at typical
+xr nsource vss vss sky130_fd_pr__res_high_po w=1 l=250
+
+* outputs
+* unit copies of xmp2, two for ib_ea
+xmpea1 ib_ea pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=10 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmpea2 ib_ea pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=10 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmpfvf ib_fvf pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=10 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmppg ib_pg pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=10 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* start-up
+* twelve 20 um channels in series keep the running draw under 0.1 uA at 3.6 V, ff, 85 C
+* the gates sit on ngate rather than vss, so the stack weakens once the core runs
+xmsp1 stack1 ngate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp2 stack2 ngate stack1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp3 stack3 ngate stack2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp4 stack4 ngate stack3 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp5 stack5 ngate stack4 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp6 stack6 ngate stack5 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp7 stack7 ngate stack6 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp8 stack8 ngate stack7 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp9 stack9 ngate stack8 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp10 stack10 ngate stack9 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp11 stack11 ngate stack10 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp12 kick ngate stack11 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 120 fF from vin lifts kick during a fast ramp, and the stack covers slow ones
+xmsc vin kick vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a copy of xmn1, so that it sinks ten times the stack's current once the core runs
+xmsd kick ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* pulls pgate well below the threshold of xmp2 within the 1 us ramp
+xmsu pgate kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends eldrail_bias

@@ -1,0 +1,103 @@
+import cmath
+import math
+
+import pytest
+
+
+def has_error(output, may_fail=()):
+    """Whether ngspice reported an error, other than a failed measure that the bench lists in may_fail."""
+    lines = [line.strip() for line in output.splitlines() if line.strip().startswith("Error")]
+    return any(not any(line.startswith(f"Error: measure  {name} ") for name in may_fail) for line in lines)
+
+
+# settling
+
+@pytest.mark.parametrize("direction", ["1", "-1"])
+def test_settle_known_ramp(deck, direction):
+    # a 0.1 V step decaying linearly over 2 us crosses the 18 mV band after 1.64 us
+    output, figures = deck("settle_known.sp", [(".param dir=1", f".param dir={direction}")])
+    assert not has_error(output)
+    assert figures["settle_us"] == pytest.approx(1.64, abs=0.02)
+
+
+def test_settle_counts_from_the_edge(deck):
+    output, figures = deck("settle_known.sp", [("let settle_from = 1u", "let settle_from = 0.5u")])
+    assert figures["settle_us"] == pytest.approx(2.14, abs=0.02)
+
+
+def test_settle_inside_band_is_zero(deck):
+    output, figures = deck("settle_known.sp", [(".param dir=1", ".param dir=0.1")])
+    assert has_error(output)
+    assert not has_error(output, may_fail=["settle_at"])
+    assert figures["settle_us"] == 0
+
+
+def test_settle_missing_signal_fails(deck):
+    output, figures = deck("settle_known.sp", [("let settle_sig = v(sig)", "let settle_other = v(sig)")])
+    assert has_error(output)
+
+
+# upward crossings
+
+@pytest.mark.parametrize("pulses", [1, 2, 3])
+def test_rises_counts_pulses(deck, pulses):
+    output, figures = deck("rises_known.sp", [(".param pulses=2", f".param pulses={pulses}")])
+    assert not has_error(output)
+    assert figures["rises_count"] == pulses
+
+
+def test_rises_ignores_pulses_below_level(deck):
+    output, figures = deck("rises_known.sp", [("pulse(0 1.8", "pulse(0 0.8")])
+    assert figures["rises_count"] == 0
+
+
+def test_rises_missing_signal_fails(deck):
+    output, figures = deck("rises_known.sp", [("let rises_sig = v(sig)", "let rises_other = v(sig)")])
+    assert has_error(output)
+
+
+# loop margins by Tian's method
+
+def margins(poles):
+    """Phase margin, gain margin and crossover of 1000 over a product of real poles, by brute force."""
+    def loop(f):
+        return 1000 / math.prod(1 + 2j * math.pi * f / p for p in poles)
+    freqs = [10 ** (k / 20000) for k in range(0, 12 * 20000)]
+    gains = [loop(f) for f in freqs]
+    cross = next(i for i, g in enumerate(gains) if abs(g) < 1)
+    phase = sum(-math.atan(freqs[cross] * 2 * math.pi / p) for p in poles)
+    flip = next(i for i, f in enumerate(freqs) if sum(math.atan(2 * math.pi * f / p) for p in poles) > math.pi)
+    return 180 + math.degrees(phase), -20 * math.log10(abs(gains[flip])), freqs[cross]
+
+
+def poles_of(r1, c1, r2, c2, r3, c3):
+    return [1 / (r * c) for r, c in ((r1, c1), (r2, c2), (r3, c3))]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_margins_known_loop(deck, swap):
+    # the same three poles in either order of the last two stages give the same margins
+    values = dict(r1=100e3, c1=10e-12, r2=10e3, c2=1e-12, r3=1e3, c3=0.1e-12)
+    replace = []
+    if swap:
+        replace = [(".param gain1=1m r1=100k c1=10p r2=10k c2=1p r3=1k c3=0.1p",
+                    ".param gain1=1m r1=100k c1=10p r2=10k c2=0.01p r3=1k c3=10p")]
+        values.update(c2=0.01e-12, c3=10e-12)
+    output, figures = deck("margins_known.sp", replace)
+    assert not has_error(output)
+    pm, gm, fc = margins(poles_of(**values))
+    assert figures["pm_deg"] == pytest.approx(pm, abs=0.5)
+    assert figures["gm_db"] == pytest.approx(gm, abs=0.3)
+    assert figures["fc_hz"] == pytest.approx(fc, rel=0.03)
+
+
+def test_margins_see_a_wider_pole_split(deck):
+    output, figures = deck("margins_known.sp", [("c3=0.1p", "c3=0.01p"), ("c2=1p", "c2=0.1p")])
+    pm, gm, fc = margins(poles_of(100e3, 10e-12, 10e3, 0.1e-12, 1e3, 0.01e-12))
+    assert pm > 40
+    assert figures["pm_deg"] == pytest.approx(pm, abs=0.5)
+
+
+def test_margins_missing_run_fails(deck):
+    output, figures = deck("margins_known.sp", [("let tv2 = v(x)", "let tvx = v(x)")])
+    assert has_error(output)
