@@ -25,6 +25,12 @@ let heavy = vo[32,47]
 let drop = light - heavy
 let load_reg_uv_per_ma = vecmax(drop)*1e6/19.9
 echo "load_reg_uv_per_ma = $&load_reg_uv_per_ma"
+let line_light = vo[15] - vo[0]
+let line_heavy = vo[47] - vo[32]
+let line_reg_mv = max(abs(line_light), abs(line_heavy))*1000
+echo "line_reg_mv = $&line_reg_mv"
+let vout_3v3_10ma = vo[28]
+echo "vout_3v3_10ma = $&vout_3v3_10ma"
 let gate = v(xdut.xloop.gate)
 let gate_20ma_2v1 = gate[32]
 echo "gate_20ma_2v1 = $&gate_20ma_2v1"

@@ -43,13 +43,13 @@ meas tran pg_fall_slope find vout_slope at=pg_fall_t
 let pg_fall_slope_v_per_us = pg_fall_slope*1e-6
 echo "pg_fall_slope_v_per_us = $&pg_fall_slope_v_per_us"
 
-* gate lag, from the output first reaching regulation until the gate is within 50 mV of its held value
+* gate lag behind its held source-gate voltage, from the output first reaching regulation to the end of the ramp
 meas tran gate_final find v(xdut.xloop.gate) at=59u
+meas tran vin_final find v(vin) at=59u
 meas tran vout_reached when v(vout)=1.782 rise=1
-let gate_lag_at = vout_reached
-let gate_near = gate_final - 0.05
-meas tran gate_lag_at when v(xdut.xloop.gate)=$&gate_near rise=1 from=$&vout_reached
-let gate_lag_us = (gate_lag_at - vout_reached)*1e6
-echo "gate_lag_us = $&gate_lag_us"
+let gate_behind = v(vin) - (vin_final - gate_final) - v(xdut.xloop.gate)
+meas tran gate_lag_v max gate_behind from=$&vout_reached to=10u
+let gate_lag_mv = gate_lag_v*1000
+echo "gate_lag_mv = $&gate_lag_mv"
 .endc
 .end

@@ -23,7 +23,8 @@ cnull xdut.xcore.xfvf.h null 1e-18
 set num_threads=1
 save v(drain) i(vprobe) v(xdut.xcore.x)
 
-* main loop at 0.1 mA
+* main loop at 0.1 mA, margins at the last unity-gain crossing
+set margin_cross = last
 ac dec 40 100 10g
 let tv1 = v(drain)
 let ti1 = i(vprobe)
@@ -41,8 +42,11 @@ echo "pm_light_deg = $&pm_light_deg"
 echo "gm_light_db = $&gm_light_db"
 echo "fc_light_hz = $&fc_light_hz"
 
-* x servo at 0.1 mA, by the ratio of x's impedance with the servo held and free
-* holding the hold node to ac ground also loads x with the hold resistor, so the loop gain reads slightly low
+* x servo at 0.1 mA, by the ratio of x's impedance with the servo held and free (Blackman)
+* holding the hold node to ac ground also loads x with the hold resistor, so the loop gain reads slightly low.
+* The margin is taken at the servo's first unity-gain crossing. Above it the ratio also carries the
+* main loop through c1 and crosses unity again near its crossover.
+set margin_cross = 1
 alter iprobe ac = 0
 alter iservo ac = 1
 ac dec 40 1 100meg
@@ -62,6 +66,7 @@ alter cnull c = 1e-18
 alter iservo ac = 0
 
 * main loop at 20 mA
+set margin_cross = last
 alter iload dc = 20m
 alter vprobe ac = 1
 alter iprobe ac = 0

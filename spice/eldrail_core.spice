@@ -3,10 +3,15 @@ xea vin vss fb vref gate casc ib_ea eldrail_ea
 xfvf vout vss x ib_fvf eldrail_fvf
 
 * coupling capacitor c1
-* bottom plate on the gate keeps x light; 5 pF moves the gate about half of x's travel
-xc1 x gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* bottom plate on the gate keeps x light. 1.5 pF, because x is ground-referred and every pF
+* from the gate to a quiet node costs supply rejection at 100 kHz
+xc1 x gate sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * cascode miller capacitor
 * 3 pF from vout into the output cascode source
 xcc vout casc sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+
+* direct miller capacitor
+* 1 pF carries the lead past the cascode's pole at 20 mA, where the crossover is near 30 MHz
+xcm vout gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 .ends eldrail_core

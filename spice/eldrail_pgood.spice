@@ -3,25 +3,37 @@
 * bias
 * 1 uA diode, about 0.92 V at typical
 xbias ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tails, one per pair
-* 3 uA each, 0.2 V across them at ss and 1.7 V
-xtail_rise src_rise ib rise_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtail_fall src_fall ib fall_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 100 kohm keeps the switching tail from kicking ib and the other tail
+xtg_rise ib tg_rise vss sky130_fd_pr__res_high_po w=0.5 l=150
+xtg_fall ib tg_fall vss sky130_fd_pr__res_high_po w=0.5 l=150
 
-* tail switches
-* each pair keeps its own tail node, so no charge is shared between them at the changeover
+* reference filters
+* 100 kohm and 0.3 pF per pair, so the pair that turns on does not kick the one in charge
+xvr_rise vref vr_rise vss sky130_fd_pr__res_high_po w=0.5 l=150
+xvr_fall vref vr_fall vss sky130_fd_pr__res_high_po w=0.5 l=150
+xvr_rise_cap vss vr_rise vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvr_fall_cap vss vr_fall vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* tails
+* 3 uA, 0.2 V across each at ss and 1.7 V
+xtail_rise src_rise tg_rise rise_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail_fall src_fall tg_fall fall_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* switches at the foot, a few mV across them when on
 xsteer_rise rise_foot sel_rise vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsteer_fall fall_foot sel_fall vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 0.2 uA always on, so the idle pair's source sits near its working level and takes over fast
+xkeep_rise src_rise tg_rise vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_fall src_fall tg_fall vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pairs
-* 64 um2 each for about 1.3 mV sigma across a pair, weak inversion for headroom
+* 64 um2 for about 1 mV sigma a device, w/l 4 keeps weak inversion for headroom at 1.7 V
 xrise_in o1 pg_rise src_rise vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrise_ref a vref src_rise vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrise_ref a vr_rise src_rise vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xfall_in o1 pg_fall src_fall vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xfall_ref a vref src_fall vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfall_ref a vr_fall src_fall vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* load mirror from identical units
-* ten units of w/l 0.5 keep the mirror out of weak inversion, so it adds little offset
+* load mirror
+* identical w/l 0.5 units, out of weak inversion so the load adds little offset
 xload_diode1 a a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_diode2 a a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_diode3 a a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,20 +53,23 @@ xload_mirror6 o1 a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 
 xload_mirror7 o1 a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_mirror8 o1 a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_mirror9 o1 a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* clamp
-* the tenth unit on o1 caps the gain near 9 and keeps o1 from collapsing while power is good
+* tenth unit on o1 limits the gain to about 9 and stops o1 collapsing while power is good
 xclamp o1 o1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage
-* short device keeps o1 light, trips about 5 mV late at typical
+* short device keeps o1 light
 xgain o2 o1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 3 uA sink
 xsink o2 ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* default low
-* holds o2 low from the reference alone while ib is still zero, 0.1 to 0.5 uA
+* holds o2 low from the reference alone while ib is still zero, about 0.15 uA
 xdefault o2 vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* state hold
+* 40 nA into the mirror by state, a few mV of hysteresis so the changeover cannot chatter
+xhold_high o1 o2 hold_high_src vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_high_limit hold_high_src ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_low a n3 hold_low_src vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_low_limit hold_low_src ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output
 * small first inverter so o2 stays light
@@ -64,8 +79,9 @@ xinv_n n3 o2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xout_p pgood n3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout_n pgood n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* steering select
-* the nor pair overlaps the two selects, so the tail always has a path while the state changes
+* pair select
+* the cross-coupled nor pair turns the new pair on before the old one goes off, at every supply
+* minimum logic
 xnor_fall_pa fall_mid pgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnor_fall_pb fall_n rise_n fall_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnor_fall_na fall_n pgood vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -74,9 +90,12 @@ xnor_rise_pa rise_mid n3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 
 xnor_rise_pb rise_n fall_n rise_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnor_rise_na rise_n n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor_rise_nb rise_n fall_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* selects rise fast and fall through a 0.1 uA pull-down, so the old pair stays on for about 100 ns
 xsel_fall_p sel_fall fall_n vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsel_fall_n sel_fall fall_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_fall_n sel_fall fall_n fall_slow vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsel_rise_p sel_rise rise_n vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsel_rise_n sel_rise rise_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_rise_n sel_rise rise_n rise_slow vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslow_fall fall_slow ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslow_rise rise_slow ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends eldrail_pgood

@@ -74,14 +74,16 @@ def poles_of(r1, c1, r2, c2, r3, c3):
     return [1 / (r * c) for r, c in ((r1, c1), (r2, c2), (r3, c3))]
 
 
+@pytest.mark.parametrize("cross", ["last", "1"])
 @pytest.mark.parametrize("swap", [False, True])
-def test_margins_known_loop(deck, swap):
-    # the same three poles in either order of the last two stages give the same margins
+def test_margins_known_loop(deck, swap, cross):
+    # the same three poles in either order of the last two stages give the same margins,
+    # and a loop with one unity-gain crossing gives it whichever crossing is asked for
     values = dict(r1=100e3, c1=10e-12, r2=10e3, c2=1e-12, r3=1e3, c3=0.1e-12)
-    replace = []
+    replace = [("set margin_cross = last", f"set margin_cross = {cross}")]
     if swap:
-        replace = [(".param gain1=1m r1=100k c1=10p r2=10k c2=1p r3=1k c3=0.1p",
-                    ".param gain1=1m r1=100k c1=10p r2=10k c2=0.01p r3=1k c3=10p")]
+        replace.append((".param gain1=1m r1=100k c1=10p r2=10k c2=1p r3=1k c3=0.1p",
+                        ".param gain1=1m r1=100k c1=10p r2=10k c2=0.01p r3=1k c3=10p"))
         values.update(c2=0.01e-12, c3=10e-12)
     output, figures = deck("margins_known.sp", replace)
     assert not has_error(output)
@@ -101,3 +103,8 @@ def test_margins_see_a_wider_pole_split(deck):
 def test_margins_missing_run_fails(deck):
     output, figures = deck("margins_known.sp", [("let tv2 = v(x)", "let tvx = v(x)")])
     assert has_error(output)
+
+
+def test_margins_without_crossing_choice_fails(deck):
+    output, figures = deck("margins_known.sp", [("set margin_cross = last", "set margin_other = last")])
+    assert has_error(output, may_fail=["loop_g180"])

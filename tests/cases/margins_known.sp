@@ -18,6 +18,7 @@ ac dec 50 1 100g
 let tv1 = v(x)
 let ti1 = i(vi)
 set tianplot = $curplot
+set margin_cross = last
 alter vi ac = 0
 alter ii ac = 1
 ac dec 50 1 100g

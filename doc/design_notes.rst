@@ -1,0 +1,99 @@
+Design notes
+============
+
+Each note records one failure met while the first circuit was brought up: what failed, the cause
+and the fix. Figures are from the schematic, at the corner named, from ``signoff sim`` runs of the
+benches in ``benches/``.
+
+Servo resistor into the bias diode
+----------------------------------
+
+A first servo tied x to the fvf bias diode through 100 kohm, so that x was a resistive node above
+the hold. During power-up x sat near the output while M5's gate was still low, and up to 6 uA
+flowed into the 1 uA diode. The replica then pulled M5's gate lower still, and x stayed at 1.5 V
+instead of near 1 V for the whole 50 us hold (power, typical). The resistor was removed. M24's gate
+now takes x through a divider (230 kohm to the hold node, 920 kohm and 10 pF to vss), so x is
+M24's diode at dc and no current flows into any bias node.
+
+Light-load phase margin with a free x
+-------------------------------------
+
+With a slow hold on M24's gate, x was a high-impedance node up to the main loop's crossover. gm5
+then added straight to the amplifier's transconductance and the phase margin at 0.1 mA fell from
+52 to 41 degrees (stability, typical). A larger or smaller M5 made it worse. Handing M24 four
+fifths of x above 17 kHz makes x a node of about 30 kohm. C1 then feeds the gate a current that
+rises with frequency, which adds phase lead, and the margin came back to 56 degrees.
+
+Slow nmos cascode bias at power-up
+----------------------------------
+
+The nmos cascode gates (3.5 pF with a 2 pF bypass) were charged by 1 uA, so the amplifier could
+not sink until the input passed about 2.3 V. Meanwhile the slew-boost pair was biased before its
+thresholds, fired upward, and lifted the gate to 1.5 V while the output was still rising. The
+output collapsed to zero for 200 ns and power-good rose four times (power, typical). The bypass
+was cut to 0.2 pF, the cascode bias raised to 4 uA, and the boost tail is now fed from the
+folding-source bias, like its thresholds.
+
+Slew boost during the power-up ramp
+-----------------------------------
+
+With a dead zone of about 50 mV the boost fired up and down in turn while the output came into
+regulation, and the overshoot reached 237 mV (power, slow). Narrowing the dead zone made it
+worse (759 mV at typical), and widening it to about 100 mV gave 65, 76 and 142 mV at typical, slow
+and fast. Load steps do not depend on the boost (the undershoot moved by less than 1 mV). With the
+divider feedforward and the 3 uA folding bias below, the overshoot is 41, 23 and 120 mV. The
+remaining overshoot at the fast corner is the main path slewing the gate, which lags its held
+source-gate voltage by 0.50 V once the output first reaches 1.782 V (gate_lag_mv). That row stays
+open.
+
+Supply rejection at 100 kHz
+---------------------------
+
+At 100 kHz the gate must follow the input, while C1 ties it to x, which is ground-referred. The
+current for C1 comes from the loop's error, so the rejection is about the amplifier's
+transconductance times the divider ratio, over the angular frequency times C1. With 5 pF and an
+8 uA tail it was 19.5 dB at the slow corner. A capacitor from the input to the gate does not help,
+because the gate then already follows the input. C1 was cut to 2.5 pF and the tail raised to 11 uA,
+which gave 27 to 30.5 dB (psrr, three corners). The undershoot moved by under 3 mV.
+
+Divider feedforward and the heavy-load margin
+---------------------------------------------
+
+The amplifier's inputs load fb with about 1.5 pF, a pole near 2 MHz with the divider's 50 kohm.
+Start-up current into that capacitance also lifted fb and the power-good taps by up to 120 mV and
+made power-good rise early. 3 pF from vout to fb makes the divider flat with frequency, but the
+crossover moved up onto the amplifier's mirror pole and the phase margin fell to 38 degrees at
+0.1 mA and 40 degrees at 20 mA (stability, typical and slow). A direct 1 pF Miller capacitor from
+vout to the gate brought the margins to 53 and 69 degrees or more. It ties the gate to a quiet node
+as C1 does, so C1 went down again to 1.5 pF to keep 27 dB at 100 kHz (psrr, slow).
+
+The gate-coupled path still matters at that size. With C1 cut to 50 fF the light-load margin fell
+to 35 to 44 degrees and the undershoot grew by 13 to 24 mV (stability and load_step, three corners).
+
+Power-up dip at the slow corner
+-------------------------------
+
+At ss and -40 C the amplifier's pmos cascode bias follows the input ramp too slowly near 2.1 V,
+so the cascodes are off, the mirror starves and the amplifier can only source. The gate rises too
+far and the output dips to about 1.46 V at 6.5 us of the ramp, which makes power-good fall and rise
+again (power, slow). Three attempts were made. A 3 uA folding-source bias (from 2 uA) cut the slow
+overshoot from 44 to 23 mV and is kept, but the dip stayed. A 3 uA pmos cascode bias (from 1 uA)
+kept the dip and raised the typical overshoot to 130 mV, so it was undone. Moving the pg_rise tap
+by one unit trades the slow corner's threshold against the typical one's. The rows pgood_rises_once
+and pgood_rise_threshold stay open.
+
+Bias current spread
+-------------------
+
+The beta multiplier's current follows absolute temperature over resistance, and the high-resistance
+corner is also the cold one. The outputs move from -33% (slow, 1.7 V) to +35% (fast, 3.6 V) around
+nominal, beyond the 25% first aimed at. Every block was sized for that range and the rows are met at
+each corner, so the bias was kept. An opposite-trending branch would bring it inside 25% at the cost
+of the constant-gm behaviour.
+
+Redirection in ngspice control lines
+------------------------------------
+
+A comparison written with ``>`` in a ``let`` or ``while`` line is taken by ngspice as output
+redirection, which gave wrong counts and wrote stray files named after the level. The measurement
+include files use ``gt``, ``le`` and ``lt``.

@@ -1,0 +1,131 @@
+# Eldrail
+
+Eldrail is a capacitor-free 1.8 V low-dropout regulator for the analog rail of an image sensor's
+column readout, on SKY130. It delivers 0.1 to 20 mA from a 2.1 to 3.6 V input over -40 to 85 C into
+its own 100 pF MIM load, takes its 1.2 V reference through 10 kohm from outside, and reports
+power-good. Its main figure is output noise. It is built around a gate-coupled flipped voltage
+follower (GC-FVF): the FVF transistor M5 senses the output, and C1 couples its drain x onto the
+pass gate, so a fast local path acts on the gate within the error amplifier's own loop.
+
+Every block is a hand-written ngspice subcircuit on g5v0d10v5 devices, res_high_po and
+cap_mim_m3_1. This first circuit is schematic only; the drawn core, the real-number model and the
+datasheet follow (see `signoff/pending`).
+
+## Block diagram
+
+```
+ vin ──┬───────────────┬─────────────────────────────────┬──────────────┐
+       │               │                                 │ source       │
+  eldrail_bias    ┌────┴──────── eldrail_core ───────────┴─┐     eldrail_pgood ── pgood
+  beta multiplier │ eldrail_ea ── out ─────────┬── gate ────┼──▶ eldrail_pass     ▲ ▲
+  + start-up ─ib─▶│  casc ── Cc ── vout   C1 ──┘  Cm ── vout│       │ drain      │ │
+                  │ eldrail_fvf ── x (M5, M24, servo)       │       ├── vout     │ │
+ vref ── 10k ────▶│                                         │       └── eldrail_cout (100 pF)
+ (bench)          └──── fb ▲ ───────────────────────────────┘                    │ │
+                           └── eldrail_divider ◀── vout (Cff to fb)              │ │
+                               pg_rise ──────────────────────────────────────────┘ │
+                               pg_fall ────────────────────────────────────────────┘
+```
+
+| block | file | ports | contents |
+|---|---|---|---|
+| eldrail | `spice/eldrail.spice` | vin vout vref pgood vss | top level with wire-load estimates; `eldrail_open` brings out the pass drain for the loop break |
+| eldrail_bias | `spice/eldrail_bias.spice` | vin vss ib_ea ib_fvf ib_pg | beta multiplier on res_high_po with start-up, 2, 1 and 1 uA out |
+| eldrail_core | `spice/eldrail_core.spice` | vin vss vref fb vout gate ib_ea ib_fvf | amplifier, FVF stage, C1 (1.5 pF), Cc (3 pF) and Cm (1 pF) |
+| eldrail_ea | `spice/eldrail_ea.spice` | vin vss inp inm out casc ib | nmos-input folded cascode with a slew-boost pair |
+| eldrail_fvf | `spice/eldrail_fvf.spice` | vout vss x ib | M5 with a replica gate held to vss, M24 and the x servo |
+| eldrail_pass | `spice/eldrail_pass.spice` | vin gate vout | 3000/0.5 um pfet with estimated straps |
+| eldrail_divider | `spice/eldrail_divider.spice` | vout vss fb pg_rise pg_fall | 108 res_high_po units, 3 pF feedforward to fb |
+| eldrail_pgood | `spice/eldrail_pgood.spice` | vin vss vref pg_rise pg_fall ib pgood | comparator with tap-selected hysteresis, push-pull output |
+| eldrail_cout | `spice/eldrail_cout.spice` | vout vss | 100 pF of cap_mim_m3_1 |
+
+## Results
+
+All figures are from the schematic (no layout is extracted yet), in the results run
+`signoff run signoff/eldrail.toml` on 2026-12-20, which took 7 min of wall time on 8 cores
+(53.7 CPU-minutes). The corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C)
+and fast (ff, 3.6 V, 85 C, low R and C); a row's `at` overrides the supply. Rows with mismatch use
+30 fixed-seed samples and give mean and 3 sigma. The comparator delay and amplifier rows come
+from `signoff sim signoff/eldrail.toml pgood_block` and `ea_block` at each corner, run after the
+results run.
+
+| row | limit | worst | at | status |
+|---|---|---|---|---|
+| vout_low | 1.764 to 1.836 V | 1.793 V | slow, mean - 3 sigma | met |
+| vout_high | 1.764 to 1.836 V | 1.8134 V | fast, mean + 3 sigma | met |
+| phase_margin_light | 45 deg or more | 53.5 deg | typical | met |
+| phase_margin_heavy | 45 deg or more | 69.3 deg | typical | met |
+| gain_margin_light | 10 dB or more | 50.6 dB | typical | met |
+| gain_margin_heavy | 10 dB or more | 47.5 dB | slow | met |
+| load_step_undershoot | 200 mV or less | 143.3 mV | fast | met |
+| load_step_overshoot | 200 mV or less | 136.1 mV | fast | met |
+| load_step_settling_up | 3 us or less | 1.13 us | slow | met |
+| load_step_settling_down | 3 us or less | 1.33 us | slow | met |
+| output_noise | 80 uVrms or less | 37.5 uVrms | fast | met (stretch 45 uVrms met) |
+| psrr_dc | 50 dB or more | 67.4 dB | slow, 2.4 V | met |
+| psrr_100k | 26 dB or more | 27.0 dB | slow, 2.4 V | met |
+| powerup_settling | 50 us or less | 10.0 us | slow | met |
+| powerup_overshoot | 90 mV or less | 120.3 mV | fast | **open** |
+| pgood_rises_once | exactly 1 | 2 | slow | **open** |
+| pgood_rise_threshold | 1.70 to 1.755 V | 1.697 V | slow | **open** |
+| pgood_fall_threshold | 1.595 to 1.645 V | 1.607 V | fast, mean - 3 sigma | met |
+| ground_current | 120 uA or less | 107.7 uA | typical | met |
+| regulates_typical | 1.764 to 1.836 V | 1.8005 V | typical | met |
+| regulates | 1.764 to 1.836 V | 1.8007 V | fast | met |
+| bias_startup | 10 us or less | 1.09 us | slow, 1 us ramp | met |
+| model_undershoot_agreement | 20 mV or less | not measured | | **open**, no model yet |
+| load_regulation (stretch) | 50 uV/mA or less | 214 uV/mA | fast | missed, gates nothing |
+| servo_phase_margin | 45 deg or more | 108.2 deg | typical | met |
+| load_step_rebound_up | 200 mV or less | 0 mV | every corner | met |
+| load_step_rebound_down | 200 mV or less | 0.4 mV | fast | met |
+| startup_step_up | 200 mV or less | 143.5 mV | fast | met |
+| startup_step_down | 200 mV or less | 134.6 mV | fast | met |
+| pgood_fall_delay | 10 ns or less | 46.8 ns | fast | **open** |
+| ea_gain | 60 dB or more | 71.6 dB | slow | met |
+| ea_noise | 35 uVrms or less | 26.5 uVrms | fast | met |
+| ea_offset | -9 to 9 mV | 5.6 mV | typical, 3 sigma | met |
+| ea_source | 20 uA or more | 7.2 uA | fast | **open** |
+| ea_sink | 20 uA or more | 7.2 uA | fast | **open** |
+
+The last eleven rows are the project's own: the x servo's margin, the rebound of either sign after
+each load edge, load steps 50 us after power-up, the comparator's delay, and the amplifier alone
+(`benches/ea_block.sp`). One slow-corner power
+run (`signoff sim signoff/eldrail.toml power --corner slow --samples 0`) takes 6.8 s of wall time.
+
+The error budget is in `doc/error_budget.rst`, the review of the plan in `doc/design_review.rst`,
+and each failure met so far, with its cause and fix, in `doc/design_notes.rst`.
+
+## Tools
+
+The project needs:
+
+- `signoff`, the sign-off command installed on the machine. It runs every bench at the corners
+  and judges each row against the locked limits in `signoff/eldrail.limits.toml`. Only a last
+  line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in
+  `signoff/pending`.
+- ngspice 45 and the SKY130 PDK under `$PDK_ROOT` (sky130A).
+- GNU Make, and Python 3 with pytest for the measurement tests.
+
+## Running
+
+The main job powers up the whole regulator and steps its load, at typical, and prints the figures:
+
+    make main
+
+The tests check the measurement code in `benches/measure/` against signals with known answers:
+
+    make test
+
+`make signoff` runs the whole sign-off (about 7 minutes on 8 cores), and `.ci/run` does what CI
+does: it installs what is missing, checks the netlists, runs `signoff run` on each configuration,
+prints `signoff/pending` and runs the tests.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one subcircuit a block |
+| `benches/` | ngspice testbenches; `benches/measure/` holds the shared measurement code |
+| `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
+| `tests/` | pytest tests of the measurement code, with their decks in `tests/cases/` |
+| `doc/` | error budget, design review and design notes |
