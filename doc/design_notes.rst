@@ -82,6 +82,14 @@ kept the dip and raised the typical overshoot to 130 mV, so it was undone. Movin
 by one unit trades the slow corner's threshold against the typical one's. The rows pgood_rises_once
 and pgood_rise_threshold stay open.
 
+Amplifier current over its budget
+---------------------------------
+
+The amplifier was planned at 60 uA. It draws 78 uA at typical (ea_block): an 11 uA tail, 28 uA in
+each folding source so that the mirror stays fed during the power-up ramp, 4 uA for the nmos
+cascode bias and 8 uA for the boost's feed and tail. The comparator draws 6.7 uA against 10 uA
+planned, and the whole regulator 107.7 uA against the 120 uA limit (iq, typical).
+
 Bias current spread
 -------------------
 

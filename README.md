@@ -41,13 +41,11 @@ datasheet follow (see `signoff/pending`).
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet), in the results run
-`signoff run signoff/eldrail.toml` on 2026-12-20, which took 7 min of wall time on 8 cores
-(53.7 CPU-minutes). The corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C)
+All figures are from the schematic (no layout is extracted yet), in the results run: `.ci/run` on a
+clean clone, which ran `signoff run signoff/eldrail.toml` on 2026-12-20 in 7 min 34 s of wall time
+on 8 cores (57.7 CPU-minutes). The corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C)
 and fast (ff, 3.6 V, 85 C, low R and C); a row's `at` overrides the supply. Rows with mismatch use
-30 fixed-seed samples and give mean and 3 sigma. The comparator delay and amplifier rows come
-from `signoff sim signoff/eldrail.toml pgood_block` and `ea_block` at each corner, run after the
-results run.
+30 fixed-seed samples and give mean and 3 sigma.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
