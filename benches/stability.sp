@@ -55,9 +55,7 @@ set servoplot = $curplot
 alter cnull c = 1
 ac dec 40 1 100meg
 let zheld = v(xdut.xcore.x)
-let zfree = {$servoplot}.zfree
-let tloop = zheld/zfree - 1
-.include measure/margins.inc
+.include measure/blackman.inc
 let servo_pm_deg = loop_pm_deg
 let servo_fc_hz = loop_fc_hz
 echo "servo_pm_deg = $&servo_pm_deg"

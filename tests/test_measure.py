@@ -108,3 +108,45 @@ def test_margins_missing_run_fails(deck):
 def test_margins_without_crossing_choice_fails(deck):
     output, figures = deck("margins_known.sp", [("set margin_cross = last", "set margin_other = last")])
     assert has_error(output, may_fail=["loop_g180"])
+
+
+# servo margin by Blackman's formula
+
+def blackman_margin(gain, rx, cx, rs, ch):
+    """Phase margin and crossover of (free admittance)/(held admittance) - 1 at x, as the bench forms it."""
+    def loop(f):
+        s = 2j * math.pi * f
+        free = 1 / rx + s * cx + s * ch / (1 + s * rs * ch) + gain / (1 + s * rs * ch)
+        held = 1 / rx + s * cx + 1 / rs
+        return free / held - 1
+    freqs = [10 ** (k / 20000) for k in range(0, 9 * 20000)]
+    phase, last = 0.0, None
+    for f in freqs:
+        value = loop(f)
+        angle = cmath.phase(value)
+        if last is not None:
+            step = angle - last
+            phase += step - 2 * math.pi * round(step / (2 * math.pi))
+        else:
+            phase = angle
+        last = angle
+        if abs(value) < 1:
+            return 180 + math.degrees(phase), f
+
+
+@pytest.mark.parametrize("values", [
+    dict(gain=100e-6, rx=1e6, cx=5e-12, rs=100e3, ch=10e-12),
+    dict(gain=300e-6, rx=1e6, cx=5e-12, rs=100e3, ch=2e-12),
+])
+def test_blackman_known_servo(deck, values):
+    text = ".param gain={gain} rx={rx} cx={cx} rs={rs} ch={ch}".format(**values)
+    output, figures = deck("blackman_known.sp", [(".param gain=100u rx=1meg cx=5p rs=100k ch=10p", text)])
+    assert not has_error(output, may_fail=["loop_g180"])
+    pm, fc = blackman_margin(**values)
+    assert figures["pm_deg"] == pytest.approx(pm, abs=0.5)
+    assert figures["fc_hz"] == pytest.approx(fc, rel=0.03)
+
+
+def test_blackman_missing_held_run_fails(deck):
+    output, figures = deck("blackman_known.sp", [("let zheld = v(x)", "let zother = v(x)")])
+    assert has_error(output, may_fail=["loop_g180"])
