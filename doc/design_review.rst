@@ -18,7 +18,7 @@ figures quoted in the last column come from the schematic at the corners of ``si
    * - 1
      - 0.1 mA at the typical and fast corners. The pass gate is unbuffered, so gate and output both
        integrate near crossover and all phase lead comes from Cc through the output cascode. With a
-       small cascode current the lead stops near 36 to 39 degrees.
+       small cascode current the phase lead stops near 36 to 39 degrees.
      - blocks the design
      - Output cascode in weak inversion at 22 uA, Cc of 3 pF into it and 1 pF straight to the gate,
        a modest input-pair gm, and x made a resistive node by the servo so that C1 adds lead.

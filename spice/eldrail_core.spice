@@ -12,6 +12,6 @@ xc1 x gate sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xcc vout casc sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
 * direct miller capacitor
-* 1 pF carries the lead past the cascode's pole at 20 mA, where the crossover is near 30 MHz
+* 1 pF carries the phase lead past the cascode's pole at 20 mA, where the crossover is near 30 MHz
 xcm vout gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 .ends eldrail_core
