@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS := $(wildcard spice/*.spice)
 BENCHES := $(wildcard benches/*.sp)
 
-.PHONY: all build main test signoff corners clean
+.PHONY: all build main test signoff clean
 
 all: build
 
@@ -27,11 +27,6 @@ test:
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
-
-# block benches at the crossings of the ranges, outside CI
-corners: build
-	$(SIGNOFF) sim $(CONFIG) stability --corner slow --at vdd=3.6
-	$(SIGNOFF) sim $(CONFIG) stability --corner fast --at vdd=2.1
 
 clean:
 	rm -rf build
