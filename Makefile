@@ -9,7 +9,7 @@ BENCHES := $(wildcard benches/*.sp)
 
 all: build
 
-# netlists and configuration are read and checked, nothing is simulated
+# the sign-off configuration is read and checked, nothing is simulated
 build: build/netlists.ok
 
 build/netlists.ok: $(BLOCKS) $(BENCHES) $(CONFIG) signoff/eldrail.limits.toml signoff/corners.toml

@@ -115,7 +115,7 @@ The tests check the measurement code in `benches/measure/` against signals with 
     make test
 
 `make signoff` runs the whole sign-off (about 7 minutes on 8 cores), and `.ci/run` does what CI
-does: it installs what is missing, checks the netlists, runs `signoff run` on each configuration,
+does: it installs what is missing, validates the configuration, runs `signoff run` on each configuration,
 prints `signoff/pending` and runs the tests.
 
 ## Layout of the repository
