@@ -44,14 +44,8 @@ save v(vout) v(pgood) i(vsense)
 tran 20n 60u 0 20n
 
 * thresholds
-let vout_at_rise = 0
-let vout_at_fall = 0
-meas tran vout_at_rise find v(vout) when v(pgood)=0.9 rise=1
-meas tran vout_at_fall find v(vout) when v(pgood)=0.9 fall=1 td=40u
-let pg_rise_v = vout_at_rise
-let pg_fall_v = vout_at_fall
-echo "pg_rise_v = $&pg_rise_v"
-echo "pg_fall_v = $&pg_fall_v"
+meas tran pg_rise_v find v(vout) when v(pgood)=0.9 rise=1
+meas tran pg_fall_v find v(vout) when v(pgood)=0.9 fall=1 td=40u
 
 * upward crossings of 0.9 V over the whole run
 let rises_sig = v(pgood)
@@ -61,7 +55,6 @@ let pg_rises = rises_count
 echo "pg_rises = $&pg_rises"
 
 * comparator supply at the hold
-let supply_mean = 0
 meas tran supply_mean avg i(vsense) from=30u to=40u
 let pg_supply_ua = supply_mean*1e6
 echo "pg_supply_ua = $&pg_supply_ua"
@@ -71,9 +64,6 @@ alterparam test=1
 reset
 save v(vout) v(pgood) v(pg_fall) v(vref)
 tran 0.1n 3u 0 0.2n
-let out_crossing = 0
-let tap_crossing = 0
-let pgood_crossing = 0
 meas tran out_crossing when v(vout)=1.62 fall=1
 meas tran tap_crossing when v(pg_fall)=v(vref) fall=1
 meas tran pgood_crossing when v(pgood)=0.9 fall=1
