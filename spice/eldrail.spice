@@ -6,7 +6,7 @@ xloop vin vout vout vref pgood vss eldrail_open
 .subckt eldrail_open vin vout drain vref pgood vss
 xbias vin_bias vss ib_ea ib_fvf ib_pg eldrail_bias
 xcore vin_core vss vref_core fb vout_sense gate ib_ea ib_fvf eldrail_core
-xpass vin gate drain eldrail_pass
+xpass vin gate drain vss eldrail_pass
 xdiv vout_sense vss fb pg_rise pg_fall eldrail_divider
 xpg vin_bias vss vref_core pg_rise pg_fall ib_pg pgood eldrail_pgood
 xcout vout vss eldrail_cout

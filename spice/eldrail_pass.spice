@@ -1,4 +1,4 @@
-.subckt eldrail_pass vin gate vout
+.subckt eldrail_pass vin gate vout vss
 * pass device
 * 300 fingers of 10/0.5 give 3000 um, so 20 mA at ss, -40 C and 2.1 V leaves the gate near 0.6 V
 xmp drain gate_end source vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=300
@@ -11,5 +11,5 @@ rdrain drain vout sky130_fd_pr__res_generic_m4 w=20 l=200
 * gate feed
 * met1 run from the core plus the poly spread over the array
 rgate gate gate_end sky130_fd_pr__res_generic_m1 w=1 l=400
-cgatewire gate_end 0 0.3p
+cgatewire gate_end vss 0.3p
 .ends eldrail_pass
