@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS := $(wildcard spice/*.spice)
 BENCHES := $(wildcard benches/*.sp)
 
-.PHONY: all build main test signoff clean
+.PHONY: all build main test signoff crossings clean
 
 all: build
 
@@ -27,6 +27,10 @@ test:
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: build
+	sweeps/crossings.sh
 
 clean:
 	rm -rf build
