@@ -9,7 +9,7 @@ xm6b n6 ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xm6 n6 n6 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.5 Mohm and 5 pF hold the gate to vss above 64 kHz, below the servo's crossover
 xrh n6 g5 vss sky130_fd_pr__res_high_po w=0.35 l=538
-xch g5 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xch g5 vss sky130_fd_pr__cap_mim_m3_1 w=28.79 l=28.79 m=3
 
 * fvf transistor m5
 * eight units of m6 give 8 uA and a gm near 50 uS
@@ -40,5 +40,5 @@ xrdeg s24 vss vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 * node of about 30 kohm, the servo has one dominant pole and c1 adds phase lead to the main loop
 xrs x h vss sky130_fd_pr__res_high_po w=0.35 l=248
 xrz h hz vss sky130_fd_pr__res_high_po w=0.35 l=990
-xcs hz vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xcs hz vss sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75 m=6
 .ends eldrail_fvf

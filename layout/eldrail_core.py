@@ -1,0 +1,400 @@
+import math
+import os
+import re
+import subprocess
+
+import klayout.db as db
+
+# transistors: finger width, length, fingers
+TRANSISTORS = {
+    # amplifier bias
+    "xbias_diode": (8, 4, 2),
+    "xtail": (8, 4, 11),
+    "xbias_fold_sink": (8, 4, 3),
+    "xbias_pcascode_sink": (8, 4, 1),
+    "xbias_fold_diode": (5, 8, 1),
+    "xbias_pcascode_diode": (0.45, 5, 1),
+    "xbias_ncascode_source": (10, 8, 1),
+    "xbias_ncascode_diode": (3, 4, 1),
+    # amplifier signal path
+    "xinput_p": (20, 1, 20),
+    "xinput_m": (20, 1, 20),
+    "xfold_mirror": (11.75, 8, 4),
+    "xfold_out": (11.75, 8, 4),
+    "xcascode_p_mirror": (20, 0.7, 16),
+    "xcascode_p_out": (20, 0.7, 16),
+    "xcascode_n_mirror": (25, 1, 24),
+    "xcascode_n_out": (25, 1, 24),
+    "xmirror_in": (20, 3, 12),
+    "xmirror_out": (20, 3, 12),
+    # slew boost
+    "xboost_feed": (10, 8, 1),
+    "xboost_bias": (8, 4, 2),
+    "xboost_tail": (8, 4, 2),
+    "xboost_p": (20, 1, 10),
+    "xboost_m": (20, 1, 10),
+    "xthreshold_up": (9.5, 8, 1),
+    "xthreshold_down": (9.5, 8, 1),
+    "xboost_diode_up": (0.42, 2, 1),
+    "xboost_diode_down": (0.42, 2, 1),
+    "xsource_up": (10.75, 2, 4),
+    "xsource_down": (11, 2, 1),
+    "xsink_diode": (1, 4, 1),
+    "xsink_out": (3.9, 4, 1),
+    # fvf stage
+    "xmb": (1, 4, 1),
+    "xm6b": (1, 4, 1),
+    "xm6": (2, 2, 1),
+    **{f"xm5{unit}": (2, 2, 1) for unit in "abcdefgh"},
+    **{f"xm24{unit}": (1, 4, 1) for unit in "abcdefgh"},
+}
+
+# res_high_po 0.35 um wide: unit length, units in series
+RESISTORS = {
+    "xrh": (53.8, 10),
+    "xrdeg": (10.8, 1),
+    "xrs": (49.6, 5),
+    "xrz": (55, 18),
+}
+
+# cap_mim_m3_1 units are square, and the schematic gives their side and count (m)
+CAPACITORS = ["xc1", "xcm", "xcc", "xbias_pcascode_cap", "xbias_ncascode_cap", "xch", "xcs"]
+
+SCHEMATIC = ["spice/eldrail_core.spice", "spice/eldrail_ea.spice", "spice/eldrail_fvf.spice"]
+UNITS = "build/gds/units"
+OUT = "build/gds/eldrail_core.gds"
+PORTS = ["vin", "vss", "vref", "fb", "vout", "gate", "ib_ea", "ib_fvf"]
+
+# drawing rules in use
+TRACK_PITCH = 0.8
+TRUNK_PITCH = 1.4
+ROW_GAP = 3.0
+RING_GAP = 0.3
+RESISTOR_PITCH = 2.2
+LEFT_EDGE = 3.0
+
+LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (
+    (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20))
+TAP = (65, 44)
+TAP_IMPLANT = {"nfet": (94, 20), "pfet": (93, 44)}
+CAPM = (89, 44)
+MET4_LABEL = (71, 5)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# schematic, flattened to the core's nets
+def read_subckts():
+    subckts = {}
+    for path in SCHEMATIC:
+        name = None
+        for line in open(path):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".subckt":
+                name, subckts[name] = words[1], {"ports": words[2:], "lines": []}
+            elif words[0] == ".ends":
+                name = None
+            elif name:
+                subckts[name]["lines"].append(words)
+    return subckts
+
+
+def flatten(subckts, name, nets):
+    devices = {}
+    ports = dict(zip(subckts[name]["ports"], nets))
+    for words in subckts[name]["lines"]:
+        fields = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=") for word in words[1:] if "=" in word)
+        model, terminals = fields[-1], [ports.get(net, net) for net in fields[:-1]]
+        if model in subckts:
+            devices.update(flatten(subckts, model, terminals))
+        else:
+            devices[words[0]] = {"model": model, "nets": terminals,
+                                 "params": {key: float(value) for key, value in params.items()}}
+    return devices
+
+
+# unit cells from magic's own generators
+def draw_units(devices):
+    os.makedirs(UNITS, exist_ok=True)
+    cells = {}
+    script = ["proc unit {name device params} {",
+              "  load $name", "  box 0 0 0 0",
+              "  sky130::sky130_fd_pr__${device}_draw [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]",
+              "  gds write $name.gds", "}"]
+    for name, (width, length, _) in TRANSISTORS.items():
+        kind = devices[name]["model"].split("__")[1]
+        cell = f"eldrail_{kind[:4]}_w{width:g}_l{length:g}".replace(".", "p")
+        cells[name] = cell
+        script.append(f"unit {cell} {kind} {{w {width} l {length} nf 1 guard 1}}")
+    for name, (length, _) in RESISTORS.items():
+        cell = f"eldrail_rhpo_l{length:g}".replace(".", "p")
+        cells[name] = cell
+        script.append(f"unit {cell} res_high_po_0p35 {{w 0.35 l {length} guard 0}}")
+    for name in CAPACITORS:
+        side = devices[name]["params"]["w"]
+        cell = f"eldrail_mim_{side:g}".replace(".", "p")
+        cells[name] = cell
+        script.append(f"unit {cell} cap_mim_m3_1 {{w {side} l {side}}}")
+    script.append("quit -noprompt")
+    with open(f"{UNITS}/units.tcl", "w") as file:
+        file.write("\n".join(dict.fromkeys(script)) + "\n")
+    rcfile = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "units.tcl"],
+                   cwd=UNITS, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    return cells
+
+
+def check_sizes(devices):
+    for name, (width, length, fingers) in TRANSISTORS.items():
+        params = devices[name]["params"]
+        assert abs(width * fingers - params["w"]) < 0.01 and length == params["l"], name
+    for name, (length, units) in RESISTORS.items():
+        assert abs(length * units - devices[name]["params"]["l"]) < 0.01, name
+    drawn = set(TRANSISTORS) | set(RESISTORS) | set(CAPACITORS)
+    assert drawn == set(devices), set(devices) ^ drawn
+
+
+# placement patterns
+def fingers(name):
+    return [name] * TRANSISTORS[name][2]
+
+
+def centroid(first, second):
+    pairs = [(first, second) if index % 2 == 0 else (second, first)
+             for index in range(TRANSISTORS[first][2])]
+    return ["dummy"] + [name for pair in pairs for name in pair] + ["dummy"]
+
+
+def interleave(first, second):
+    return ["dummy"] + [name for pair in zip(fingers(first), fingers(second))
+                        for name in pair] + ["dummy"]
+
+
+def spread(units, inserts):
+    row = list(units)
+    step = len(units) / (len(inserts) + 1)
+    for index, name in enumerate(inserts):
+        row.insert(round(step * (index + 1)) + index, name)
+    return ["dummy"] + row + ["dummy"]
+
+
+def plain(*names):
+    return [unit for name in names for unit in fingers(name)]
+
+
+def units(name):
+    return [name] * (RESISTORS[name][1] if name in RESISTORS else 1)
+
+
+# rows from the bottom up; caps take their count from the schematic's m
+ROWS = [
+    spread([f"xm24{unit}" for unit in "abcdefgh"], ["xmb", "xm6b"]),
+    spread([f"xm5{unit}" for unit in "abcdefgh"], ["xm6"]),
+    units("xrs") + units("xrz") + units("xrh") + units("xrdeg"),
+    ["xc1", "xcm", "xcc", "xch"],
+    ["xcs"],
+    plain("xsink_out", "xsink_diode", "xbias_ncascode_diode", "xbias_diode", "xtail",
+          "xbias_fold_sink", "xbias_pcascode_sink", "xboost_bias", "xboost_tail"),
+    centroid("xinput_p", "xinput_m"),
+    interleave("xboost_p", "xboost_m"),
+    interleave("xmirror_in", "xmirror_out"),
+    interleave("xcascode_n_mirror", "xcascode_n_out"),
+    interleave("xcascode_p_mirror", "xcascode_p_out"),
+    interleave("xfold_mirror", "xfold_out") + plain("xbias_fold_diode", "xbias_ncascode_source",
+                                                  "xboost_feed", "xthreshold_up", "xthreshold_down"),
+    plain("xsource_up", "xsource_down", "xboost_diode_up", "xboost_diode_down",
+          "xbias_pcascode_diode"),
+    ["xbias_pcascode_cap", "xbias_ncascode_cap"],
+]
+
+# trunks nearest the rows first, so that x and the gate stay short
+TRUNK_ORDER = ["x", "gate", "vout", "vss", "vin"]
+
+
+class Core:
+    def __init__(self, devices, cells):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("eldrail_core")
+        self.devices, self.cells = devices, cells
+        self.loaded = {}
+        self.terminals = []
+        self.tracks = {}
+
+    def box(self, layer, left, bottom, right, top):
+        index = self.layout.layer(*layer)
+        self.top.shapes(index).insert(db.DBox(min(left, right), min(bottom, top),
+                                              max(left, right), max(bottom, top)))
+
+    def cell(self, name):
+        if name not in self.loaded:
+            self.layout.read(f"{UNITS}/{name}.gds")
+            self.loaded[name] = self.layout.cell(name)
+        return self.loaded[name]
+
+    def shapes(self, cell, layer):
+        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*layer))).merged()
+        return [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+    # a terminal is a met1 point; its stub rises on met2 to the net's track above the row
+    def terminal(self, net, x, y):
+        x, y = snap(x), snap(y)
+        self.box(MET1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+        self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.terminals.append((net, x, y - 0.16, "met2"))
+
+    # guard rings stand RING_GAP apart, bridged with tap so that their contacts stay apart
+    def transistor(self, cell_name, nets, x, y):
+        cell = self.cell(cell_name)
+        outer = self.shapes(cell, TAP)[0]
+        origin_x, origin_y = x - outer.left, y - outer.bottom
+        self.place(cell, origin_x, origin_y)
+        metal = self.shapes(cell, MET1)
+        strips = sorted((shape for shape in metal if shape.height() > shape.width()),
+                        key=lambda shape: shape.left)
+        gate = max(metal, key=lambda shape: shape.top)
+        drain, gate_net, source, _ = nets
+        for strip, net in zip(strips, [source, drain]):
+            self.terminal(net, origin_x + strip.center().x,
+                          origin_y + max(strip.center().y, strip.top - 0.5))
+        self.terminal(gate_net, origin_x + gate.center().x, origin_y + gate.center().y)
+        self.box(MCON, origin_x - 0.085, y + 0.06, origin_x + 0.085, y + 0.23)
+
+        if self.previous_top is not None:
+            shared = min(self.previous_top, y + outer.height())
+            implant = TAP_IMPLANT[cell_name.split("_")[1]]
+            self.box(TAP, x - RING_GAP, y, x, shared)
+            self.box(implant, x - RING_GAP - 0.125, y - 0.125, x + 0.125, shared + 0.125)
+        self.previous_top = y + outer.height()
+        return x + outer.width() + RING_GAP, y + outer.height()
+
+    def resistor(self, name, index, x, y, pitch):
+        cell = self.cell(self.cells[name])
+        pads = sorted(self.shapes(cell, MET1), key=lambda shape: shape.bottom)
+        body = cell.dbbox()
+        left, bottom = x - body.left, y - body.bottom
+        self.place(cell, left, bottom)
+        low, high = [db.DPoint(snap(left + pad.center().x), snap(bottom + pad.center().y))
+                     for pad in pads]
+        count = RESISTORS[name][1]
+        plus, minus = self.devices[name]["nets"][:2]
+        if index == 0:
+            self.terminal(plus, high.x, high.y)
+        exit_pad = low if index % 2 == 0 else high
+        if index == count - 1:
+            self.box(MET1, exit_pad.x - 0.125, exit_pad.y - 0.15, exit_pad.x + pitch / 2, exit_pad.y + 0.15)
+            self.terminal(minus, exit_pad.x + pitch / 2, exit_pad.y)
+        else:
+            self.box(MET1, exit_pad.x - 0.125, exit_pad.y - 0.25, exit_pad.x + pitch + 0.125,
+                     exit_pad.y + 0.25)
+        return x + pitch, y + body.height()
+
+    def capacitor(self, name, x, y):
+        cell = self.cell(self.cells[name])
+        plate = self.shapes(cell, MET3)[0]
+        top_plate = self.shapes(cell, CAPM)[0]
+        left, bottom = x - plate.left, y - plate.bottom
+        self.place(cell, left, bottom)
+        top_net, bottom_net = self.devices[name]["nets"]
+        edge = bottom + plate.top
+
+        # bottom plate through a met3 tab, top plate through a met4 stub
+        tab = left + plate.left + 1.0
+        self.box(MET3, tab - 0.4, edge - 0.2, tab + 0.4, edge + 1.0)
+        self.box(VIA2, tab - 0.1, edge + 0.4, tab + 0.1, edge + 0.6)
+        self.terminals.append((bottom_net, tab, edge + 0.3, "met2"))
+        stub = left + top_plate.center().x
+        self.terminals.append((top_net, stub, bottom + top_plate.top - 0.5, "met4"))
+        return x + plate.width() + 4.0, y + plate.height() + 1.0
+
+    def row(self, names, y):
+        self.terminals = []
+        self.previous_top = None
+        x, top = LEFT_EDGE, y
+        counts = {}
+        for position, name in enumerate(names):
+            if name == "dummy":
+                neighbour = names[position + 1] if position == 0 else names[position - 1]
+                body = self.devices[neighbour]["nets"][3]
+                x, height = self.transistor(self.cells[neighbour], [body] * 4, x, y)
+            elif name in TRANSISTORS:
+                x, height = self.transistor(self.cells[name], self.devices[name]["nets"], x, y)
+            elif name in RESISTORS:
+                index = counts.get(name, 0)
+                counts[name] = index + 1
+                x, height = self.resistor(name, index, x, y, RESISTOR_PITCH)
+            else:
+                for _ in range(int(self.devices[name]["params"].get("m", 1))):
+                    x, height = self.capacitor(name, x, y)
+            top = max(top, height)
+
+        # body rail on the rings' lower side
+        if names[0] in TRANSISTORS or names[0] == "dummy":
+            body = self.devices[next(name for name in names if name != "dummy")]["nets"][3]
+            self.box(MET1, LEFT_EDGE - 1.5, y, x + 0.3, y + 0.29)
+            self.terminal(body, LEFT_EDGE - 1.2, y + 0.145)
+        return self.channel(top + 1.5)
+
+    # tracks on met3 above the row, one a net
+    def channel(self, y):
+        nets = sorted({net for net, *_ in self.terminals}, key=self.trunk_index)
+        for index, net in enumerate(nets):
+            track_y = y + index * TRACK_PITCH
+            ends = [x for name, x, _, _ in self.terminals if name == net]
+            trunk = self.trunk_x(net)
+            self.box(MET3, trunk - 0.3, track_y - 0.2, max(ends) + 0.3, track_y + 0.2)
+            self.box(VIA3, trunk - 0.1, track_y - 0.1, trunk + 0.1, track_y + 0.1)
+            self.tracks.setdefault(net, []).append(track_y)
+            for name, x, from_y, layer in self.terminals:
+                if name != net:
+                    continue
+                if layer == "met2":
+                    self.box(MET2, x - 0.15, from_y, x + 0.15, track_y + 0.2)
+                    self.box(VIA2, x - 0.1, track_y - 0.1, x + 0.1, track_y + 0.1)
+                else:
+                    self.box(MET4, x - 0.3, from_y, x + 0.3, track_y + 0.2)
+                    self.box(VIA3, x - 0.1, track_y - 0.1, x + 0.1, track_y + 0.1)
+        return math.ceil((y + len(nets) * TRACK_PITCH + ROW_GAP) / 0.01) * 0.01
+
+    def trunk_index(self, net):
+        order = TRUNK_ORDER + sorted(self.nets - set(TRUNK_ORDER))
+        return order.index(net)
+
+    def trunk_x(self, net):
+        return -1.0 - self.trunk_index(net) * TRUNK_PITCH
+
+    def trunks(self):
+        for net, ys in self.tracks.items():
+            x = self.trunk_x(net)
+            self.box(MET4, x - 0.25, min(ys) - 0.3, x + 0.25, max(ys) + 0.3)
+            if net in PORTS:
+                index = self.layout.layer(*MET4_LABEL)
+                self.top.shapes(index).insert(db.DText(net, db.DTrans(x, min(ys))))
+
+    def draw(self):
+        self.nets = {net for device in self.devices.values() for net in device["nets"]}
+        y = 0.0
+        for names in ROWS:
+            y = self.row(names, y)
+        self.trunks()
+        self.layout.write(OUT)
+
+
+def main():
+    subckts = read_subckts()
+    devices = flatten(subckts, "eldrail_core", subckts["eldrail_core"]["ports"])
+    check_sizes(devices)
+    cells = draw_units(devices)
+    Core(devices, cells).draw()
+
+
+if __name__ == "__main__":
+    main()
