@@ -8,8 +8,8 @@ follower (GC-FVF): the FVF transistor M5 senses the output, and C1 couples its d
 pass gate, so a fast local path acts on the gate within the error amplifier's own loop.
 
 Every block is a hand-written ngspice subcircuit on g5v0d10v5 devices, res_high_po and
-cap_mim_m3_1. This first circuit is schematic only; the drawn core, the real-number model and the
-datasheet follow (see `signoff/pending`).
+cap_mim_m3_1. The core (amplifier, FVF stage, C1, Cc and Cm) is drawn; the other blocks are
+schematic only, and the real-number model and the datasheet follow (see `signoff/pending`).
 
 ## Block diagram
 
@@ -93,6 +93,30 @@ run (`signoff sim signoff/eldrail.toml power --corner slow --samples 0`) takes 6
 The error budget is in `doc/error_budget.rst`, the review of the plan in `doc/design_review.rst`,
 and each failure met so far, with its cause and fix, in `doc/design_notes.rst`.
 
+## Drawn core
+
+`layout/eldrail_core.py` draws `eldrail_core` into `build/gds/eldrail_core.gds` (`make layout`).
+Magic's own sky130 generators write one unit device of each size, and the script places the
+fingers in rows and draws every wire: met2 stubs from each terminal, one met3 track a net above
+each row, and met4 trunks at the left edge, where the ports are labelled. The table at the top of
+the script holds each transistor's finger width, length and finger count. The input pair is common
+centroid, the mirrors, the folding sources, M5 with M6 and M24 with MB and M6B are interdigitated,
+and every matched row has a dummy at each end.
+
+![eldrail_core](doc/eldrail_core_layout.png)
+
+`signoff run signoff/eldrail_core.toml` checks the drawing (KLayout's and Magic's DRC, LVS,
+extraction with capacitance only) and runs `benches/core_block.sp` on the extracted core.
+
+| figure | value |
+|---|---|
+| area | 115,825 um2 |
+| wiring capacitance | 4,660 fF |
+| core_gain (dc gain from fb to the gate, limit 60 dB) | 71.57 dB at slow, up to 74.74 dB |
+
+The extracted core is simulated in the regulator's benches through its layout key in
+`signoff/eldrail.toml`. `make picture` renders the picture above from the GDS.
+
 ## Tools
 
 The project needs:
@@ -123,7 +147,8 @@ prints `signoff/pending` and runs the tests.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block |
+| `layout/` | the core's layout script and its renderer |
 | `benches/` | ngspice testbenches; `benches/measure/` holds the shared measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
-| `tests/` | pytest tests of the measurement code, with their decks in `tests/cases/` |
+| `tests/` | pytest tests of the measurement code, with their decks in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | error budget, design review and design notes |
