@@ -105,3 +105,31 @@ Redirection in ngspice control lines
 A comparison written with ``>`` in a ``let`` or ``while`` line is taken by ngspice as output
 redirection, which gave wrong counts and wrote stray files named after the level. The measurement
 include files use ``gt``, ``le`` and ``lt``.
+
+Guard rings shared between fingers
+----------------------------------
+
+The first drawing of the core placed the fingers so that neighbours shared one guard ring. LVS
+matched, but both DRC decks failed (``signoff run signoff/eldrail_core.toml --only drc,lvs``):
+the n+ implant marks (hvntm) of neighbouring nfet fingers stood 0.68 um apart against 0.7 um
+(170 places in KLayout, 347 in Magic), the ring contacts of fingers of different widths lay over
+one another at an offset (licon spacing, 134 places), the poly resistor units at a 2.0 um pitch
+broke rpm spacing (33 places), and contacts centred on the resistor pads fell off the 5 nm grid.
+Each finger now keeps its own ring, 0.3 um from the next, and the gap is filled with tap and its
+implant so that the rings still form one body contact. The resistor pitch is 2.2 um, and every
+terminal is snapped to the grid. Both decks are clean.
+
+Magic's MIM generator stops at 30 um a side, so Cc (38.7 um), the replica hold capacitor (50 um)
+and the servo capacitor (70.7 um) are now 2, 3 and 6 square units in parallel (27.31, 28.79 and
+28.75 um), sized to the same area and perimeter capacitance.
+
+Wiring of the drawn core
+------------------------
+
+Extraction gives 4.66 pF of wiring capacitance in all. The gate carries 449 fF of it (117 fF to
+vss and 68 fF to x, beside C1), casc 469 fF and the mirror gate 460 fF. With the extracted core
+in the regulator the supply rejection at 100 kHz fell from 26.95 to 26.53 dB against 26 dB
+(psrr, slow), and the load-step undershoot rose from 143.4 to 156.4 mV (load_step, fast). The
+gate runs about 600 um on met3 and met4 from the output cascodes to C1 and Cm, because every net
+reaches the trunks at the block's left edge. Placing C1 and Cm between the output cascode rows
+would shorten it.
