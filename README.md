@@ -101,18 +101,23 @@ fingers in rows and draws every wire: met2 stubs from each terminal, one met3 tr
 each row, and met4 trunks at the left edge, where the ports are labelled. The table at the top of
 the script holds each transistor's finger width, length and finger count. The input pair is common
 centroid, the mirrors, the folding sources, M5 with M6 and M24 with MB and M6B are interdigitated,
-and every matched row has a dummy at each end.
+and every matched group has a dummy at each end.
 
 ![eldrail_core](doc/eldrail_core_layout.png)
 
 `signoff run signoff/eldrail_core.toml` checks the drawing (KLayout's and Magic's DRC, LVS,
 extraction with capacitance only) and runs `benches/core_block.sp` on the extracted core.
 
-| figure | value |
-|---|---|
-| area | 115,825 um2 |
-| wiring capacitance | 4,660 fF |
-| core_gain (dc gain from fb to the gate, limit 60 dB) | 71.57 dB at slow, up to 74.74 dB |
+The figures below come from one `signoff run signoff/eldrail_core.toml` (71 s of wall time), on
+the extracted core.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| core_gain, dc gain from fb to the gate (60 dB or more) | 74.74 dB | 71.57 dB | 74.12 dB |
+| the same on the schematic (`signoff sim ... --schematic`) | 74.85 dB | 71.59 dB | 74.30 dB |
+
+The core is 115,825 um2 with 4,660 fF of extracted wiring capacitance, and both DRC decks and LVS
+pass.
 
 The extracted core is simulated in the regulator's benches through its layout key in
 `signoff/eldrail.toml`. `make picture` renders the picture above from the GDS.
