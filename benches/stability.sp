@@ -15,9 +15,14 @@ vprobe drain vout dc 0 ac 1
 iprobe 0 drain dc 0 ac 0
 
 * x servo probe: a test current into x, and a large capacitor that can hold the hold node at ac ground
+* the hold node is xfvf.h in the schematic and xfvf_h in the flat extracted core, so both names get
+* the capacitor, and the one that does not exist floats on its own resistor
 iservo 0 xdut.xcore.x dc 0 ac 0
 vnull null 0 dc 0
 cnull xdut.xcore.xfvf.h null 1e-18
+cnull_flat xdut.xcore.xfvf_h null 1e-18
+rkeep null xdut.xcore.xfvf.h 1e15
+rkeep_flat null xdut.xcore.xfvf_h 1e15
 
 .control
 set num_threads=1
@@ -53,6 +58,7 @@ ac dec 40 1 100meg
 let zfree = v(xdut.xcore.x)
 set servoplot = $curplot
 alter cnull c = 1
+alter cnull_flat c = 1
 ac dec 40 1 100meg
 let zheld = v(xdut.xcore.x)
 .include measure/blackman.inc
@@ -61,6 +67,7 @@ let servo_fc_hz = loop_fc_hz
 echo "servo_pm_deg = $&servo_pm_deg"
 echo "servo_fc_hz = $&servo_fc_hz"
 alter cnull c = 1e-18
+alter cnull_flat c = 1e-18
 alter iservo ac = 0
 
 * main loop at 20 mA
