@@ -53,7 +53,7 @@ TRANSISTORS = {
 RESISTORS = {
     "xrh": (53.8, 10),
     "xrdeg": (10.8, 1),
-    "xrs": (49.6, 5),
+    "xrs": (24.8, 10),
     "xrz": (55, 18),
 }
 
@@ -71,6 +71,13 @@ TRUNK_PITCH = 1.4
 ROW_GAP = 3.0
 RING_GAP = 0.3
 RESISTOR_PITCH = 2.2
+GROUP_GAP = 4.0
+SIGNAL_RISE = 1.0
+SIGNAL_CLEARANCE = 2.0
+
+# magic counts a mim's top-plate met4 over its met3 plate as wiring (84 aF/um2), so the top
+# contact covers a tenth of the plate, in percent
+MIM_CONTACT = 10
 LEFT_EDGE = 3.0
 
 LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (
@@ -78,7 +85,7 @@ LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (
 TAP = (65, 44)
 TAP_IMPLANT = {"nfet": (94, 20), "pfet": (93, 44)}
 CAPM = (89, 44)
-MET4_LABEL = (71, 5)
+MET3_LABEL, MET4_LABEL = (70, 5), (71, 5)
 
 
 def snap(value):
@@ -139,7 +146,7 @@ def draw_units(devices):
         side = devices[name]["params"]["w"]
         cell = f"eldrail_mim_{side:g}".replace(".", "p")
         cells[name] = cell
-        script.append(f"unit {cell} cap_mim_m3_1 {{w {side} l {side}}}")
+        script.append(f"unit {cell} cap_mim_m3_1 {{w {side} l {side} ccov {MIM_CONTACT}}}")
     script.append("quit -noprompt")
     with open(f"{UNITS}/units.tcl", "w") as file:
         file.write("\n".join(dict.fromkeys(script)) + "\n")
@@ -191,29 +198,36 @@ def units(name):
     return [name] * (RESISTORS[name][1] if name in RESISTORS else 1)
 
 
-# rows from the bottom up; caps take their count from the schematic's m
+M5 = [f"xm5{unit}" for unit in "abcdefgh"]
+M24 = [f"xm24{unit}" for unit in "abcdefgh"]
+
+
+# rows from the bottom up, each a list of groups placed left to right; caps take their count
+# from the schematic's m
 ROWS = [
-    spread([f"xm24{unit}" for unit in "abcdefgh"], ["xmb", "xm6b"]),
-    spread([f"xm5{unit}" for unit in "abcdefgh"], ["xm6"]),
-    units("xrs") + units("xrz") + units("xrh") + units("xrdeg"),
-    ["xc1", "xcm", "xcc", "xch"],
-    ["xcs"],
-    plain("xsink_out", "xsink_diode", "xbias_ncascode_diode", "xbias_diode", "xtail",
-          "xbias_fold_sink", "xbias_pcascode_sink", "xboost_bias", "xboost_tail"),
-    centroid("xinput_p", "xinput_m"),
-    interleave("xboost_p", "xboost_m"),
-    interleave("xmirror_in", "xmirror_out"),
-    interleave("xcascode_n_mirror", "xcascode_n_out"),
-    interleave("xcascode_p_mirror", "xcascode_p_out"),
-    interleave("xfold_mirror", "xfold_out") + plain("xbias_fold_diode", "xbias_ncascode_source",
-                                                  "xboost_feed", "xthreshold_up", "xthreshold_down"),
-    plain("xsource_up", "xsource_down", "xboost_diode_up", "xboost_diode_down",
-          "xbias_pcascode_diode"),
-    ["xbias_pcascode_cap", "xbias_ncascode_cap"],
+    [units("xrz") + units("xrh") + units("xrdeg")],
+    [["xcc", "xch"]],
+    [["xcs"]],
+    [plain("xbias_ncascode_diode", "xbias_diode", "xtail", "xbias_fold_sink", "xbias_pcascode_sink",
+           "xboost_bias", "xboost_tail")],
+    [centroid("xinput_p", "xinput_m")],
+    [interleave("xboost_p", "xboost_m")],
+    [interleave("xmirror_in", "xmirror_out")],
+    [interleave("xcascode_n_mirror", "xcascode_n_out") + plain("xsink_out", "xsink_diode"),
+     spread(M24, ["xmb", "xm6b"]),
+     units("xrs")],
+    [interleave("xcascode_p_mirror", "xcascode_p_out") + plain("xsource_up"),
+     ["xcm", "xc1"],
+     spread(M5, ["xm6"])],
+    [interleave("xfold_mirror", "xfold_out") + plain("xbias_fold_diode", "xbias_ncascode_source",
+                                                  "xboost_feed", "xthreshold_up", "xthreshold_down")],
+    [plain("xsource_down", "xboost_diode_up", "xboost_diode_down", "xbias_pcascode_diode")],
+    [["xbias_pcascode_cap", "xbias_ncascode_cap"]],
 ]
 
-# trunks nearest the rows first, so that x and the gate stay short
-TRUNK_ORDER = ["x", "gate", "vout", "vss", "vin"]
+# gate and x have their own wires below; every other net runs on tracks and trunks
+SIGNALS = {"gate", "x"}
+TRUNK_ORDER = ["vout", "vss", "vin"]
 
 
 class Core:
@@ -225,11 +239,17 @@ class Core:
         self.loaded = {}
         self.terminals = []
         self.tracks = {}
+        self.pins = {}
+        self.plates = {}
+        self.tops = {}
 
     def box(self, layer, left, bottom, right, top):
         index = self.layout.layer(*layer)
         self.top.shapes(index).insert(db.DBox(min(left, right), min(bottom, top),
                                               max(left, right), max(bottom, top)))
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*layer)).insert(db.DText(text, db.DTrans(x, y)))
 
     def cell(self, name):
         if name not in self.loaded:
@@ -244,15 +264,18 @@ class Core:
     def place(self, cell, x, y):
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
-    # a terminal is a met1 point; its stub rises on met2 to the net's track above the row
-    def terminal(self, net, x, y):
+    # a terminal is a met1 point; an ordinary net's stub rises on met2 to its track above the row
+    def terminal(self, net, x, y, pin=None):
         x, y = snap(x), snap(y)
         self.box(MET1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
         self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.terminals.append((net, x, y - 0.16, "met2"))
+        if pin:
+            self.pins.setdefault(pin, []).append(db.DPoint(x, y))
+        if net not in SIGNALS:
+            self.terminals.append((net, x, y - 0.16, "met2"))
 
     # guard rings stand RING_GAP apart, bridged with tap so that their contacts stay apart
-    def transistor(self, cell_name, nets, x, y):
+    def transistor(self, name, cell_name, nets, x, y):
         cell = self.cell(cell_name)
         outer = self.shapes(cell, TAP)[0]
         origin_x, origin_y = x - outer.left, y - outer.bottom
@@ -262,11 +285,15 @@ class Core:
                         key=lambda shape: shape.left)
         gate = max(metal, key=lambda shape: shape.top)
         drain, gate_net, source, _ = nets
-        for strip, net in zip(strips, [source, drain]):
+        for strip, net, kind in zip(strips, [source, drain], ["source", "drain"]):
             self.terminal(net, origin_x + strip.center().x,
-                          origin_y + max(strip.center().y, strip.top - 0.5))
+                          origin_y + max(strip.center().y, strip.top - 0.5), name and (name, kind))
         self.terminal(gate_net, origin_x + gate.center().x, origin_y + gate.center().y)
         self.box(MCON, origin_x - 0.085, y + 0.06, origin_x + 0.085, y + 0.23)
+        if name:
+            self.tops[name] = y + outer.height()
+            if SIGNALS & set(nets):
+                self.signal_tops.append(y + outer.height())
 
         if self.previous_top is not None:
             shared = min(self.previous_top, y + outer.height())
@@ -276,6 +303,7 @@ class Core:
         self.previous_top = y + outer.height()
         return x + outer.width() + RING_GAP, y + outer.height()
 
+    # rs is entered at its lower pad, next to the track of x; the other chains at their upper one
     def resistor(self, name, index, x, y, pitch):
         cell = self.cell(self.cells[name])
         pads = sorted(self.shapes(cell, MET1), key=lambda shape: shape.bottom)
@@ -284,14 +312,15 @@ class Core:
         self.place(cell, left, bottom)
         low, high = [db.DPoint(snap(left + pad.center().x), snap(bottom + pad.center().y))
                      for pad in pads]
+        entry, far = (low, high) if name == "xrs" else (high, low)
         count = RESISTORS[name][1]
         plus, minus = self.devices[name]["nets"][:2]
         if index == 0:
-            self.terminal(plus, high.x, high.y)
-        exit_pad = low if index % 2 == 0 else high
+            self.terminal(plus, entry.x, entry.y, (name, "plus"))
+        exit_pad = far if index % 2 == 0 else entry
         if index == count - 1:
             self.box(MET1, exit_pad.x - 0.125, exit_pad.y - 0.15, exit_pad.x + pitch / 2, exit_pad.y + 0.15)
-            self.terminal(minus, exit_pad.x + pitch / 2, exit_pad.y)
+            self.terminal(minus, exit_pad.x + pitch / 2, exit_pad.y, (name, "minus"))
         else:
             self.box(MET1, exit_pad.x - 0.125, exit_pad.y - 0.25, exit_pad.x + pitch + 0.125,
                      exit_pad.y + 0.25)
@@ -301,32 +330,37 @@ class Core:
         cell = self.cell(self.cells[name])
         plate = self.shapes(cell, MET3)[0]
         top_plate = self.shapes(cell, CAPM)[0]
+        upper_metal, contact = sorted(self.shapes(cell, MET4), key=lambda shape: shape.left)
         left, bottom = x - plate.left, y - plate.bottom
         self.place(cell, left, bottom)
+        shift = db.DVector(left, bottom)
+        self.plates.setdefault(name, []).append({
+            "plate": plate.moved(shift), "top": upper_metal.moved(shift), "contact": contact.moved(shift)})
         top_net, bottom_net = self.devices[name]["nets"]
         edge = bottom + plate.top
 
         # bottom plate through a met3 tab, top plate through a met4 stub
-        tab = left + plate.left + 1.0
-        self.box(MET3, tab - 0.4, edge - 0.2, tab + 0.4, edge + 1.0)
-        self.box(VIA2, tab - 0.1, edge + 0.4, tab + 0.1, edge + 0.6)
-        self.terminals.append((bottom_net, tab, edge + 0.3, "met2"))
-        stub = left + top_plate.center().x
-        self.terminals.append((top_net, stub, bottom + top_plate.top - 0.5, "met4"))
+        if bottom_net not in SIGNALS:
+            tab = left + plate.left + 1.0
+            self.box(MET3, tab - 0.4, edge - 0.2, tab + 0.4, edge + 1.0)
+            self.box(VIA2, tab - 0.1, edge + 0.4, tab + 0.1, edge + 0.6)
+            self.terminals.append((bottom_net, tab, edge + 0.3, "met2"))
+        if top_net not in SIGNALS:
+            stub = left + top_plate.center().x
+            self.terminals.append((top_net, stub, bottom + top_plate.top - 0.5, "met4"))
         return x + plate.width() + 4.0, y + plate.height() + 1.0
 
-    def row(self, names, y):
-        self.terminals = []
+    def group(self, names, x, y):
         self.previous_top = None
-        x, top = LEFT_EDGE, y
+        start, top = x, y
         counts = {}
         for position, name in enumerate(names):
             if name == "dummy":
                 neighbour = names[position + 1] if position == 0 else names[position - 1]
                 body = self.devices[neighbour]["nets"][3]
-                x, height = self.transistor(self.cells[neighbour], [body] * 4, x, y)
+                x, height = self.transistor(None, self.cells[neighbour], [body] * 4, x, y)
             elif name in TRANSISTORS:
-                x, height = self.transistor(self.cells[name], self.devices[name]["nets"], x, y)
+                x, height = self.transistor(name, self.cells[name], self.devices[name]["nets"], x, y)
             elif name in RESISTORS:
                 index = counts.get(name, 0)
                 counts[name] = index + 1
@@ -339,9 +373,18 @@ class Core:
         # body rail on the rings' lower side
         if names[0] in TRANSISTORS or names[0] == "dummy":
             body = self.devices[next(name for name in names if name != "dummy")]["nets"][3]
-            self.box(MET1, LEFT_EDGE - 1.5, y, x + 0.3, y + 0.29)
-            self.terminal(body, LEFT_EDGE - 1.2, y + 0.145)
-        return self.channel(top + 1.5)
+            self.box(MET1, start - 1.5, y, x + 0.3, y + 0.29)
+            self.terminal(body, start - 1.2, y + 0.145)
+        return x, top
+
+    def row(self, groups, y):
+        self.terminals, self.signal_tops = [], []
+        x, top = LEFT_EDGE, y
+        for names in groups:
+            x, height = self.group(names, x, y)
+            x, top = x + GROUP_GAP, max(top, height)
+        clear = [height + SIGNAL_RISE + SIGNAL_CLEARANCE for height in self.signal_tops]
+        return self.channel(max([top + 1.5] + clear))
 
     # tracks on met3 above the row, one a net
     def channel(self, y):
@@ -376,15 +419,83 @@ class Core:
             x = self.trunk_x(net)
             self.box(MET4, x - 0.25, min(ys) - 0.3, x + 0.25, max(ys) + 0.3)
             if net in PORTS:
-                index = self.layout.layer(*MET4_LABEL)
-                self.top.shapes(index).insert(db.DText(net, db.DTrans(x, min(ys))))
+                self.label(MET4_LABEL, net, x, min(ys))
+
+    def drains(self, *names):
+        return [point for name in names for point in self.pins[(name, "drain")]]
+
+    # a signal track runs clear of the rings below it
+    def above(self, *names):
+        return snap(max(self.tops[name] for name in names) + SIGNAL_RISE)
+
+    # met3 track over its terminals, each stub rising on met2
+    def signal_track(self, points, y, reach=()):
+        xs = [point.x for point in points] + list(reach)
+        self.box(MET3, min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
+        for point in points:
+            self.box(MET2, point.x - 0.15, point.y - 0.16, point.x + 0.15, y + 0.2)
+            self.box(VIA2, point.x - 0.1, y - 0.1, point.x + 0.1, y + 0.1)
+
+    def via3(self, x, y):
+        self.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    def wire_gate(self):
+        cm, c1 = self.plates["xcm"][0], self.plates["xc1"][0]
+
+        # pmos cascode and boost source drains, run into cm's plate
+        upper = self.drains("xcascode_p_out", "xsource_up")
+        height = self.above("xcascode_p_out", "xsource_up")
+        plate = cm["plate"]
+        self.signal_track(upper, height, [plate.left + 1.0])
+        if height + 0.2 > plate.top:
+            self.box(MET3, plate.left, plate.top - 1.0, plate.left + 0.8, height + 0.2)
+        self.label(MET3_LABEL, "gate", upper[0].x, height)
+
+        # nmos cascode and sink drains, up to cm's bottom-plate contact on met4
+        lower = self.drains("xcascode_n_out", "xsink_out")
+        height = self.above("xcascode_n_out", "xsink_out")
+        riser = snap(cm["contact"].center().x)
+        self.signal_track(lower, height, [riser])
+        self.via3(riser, height)
+        self.box(MET4, riser - 0.24, height - 0.3, riser + 0.24, cm["contact"].bottom + 1.0)
+
+        # c1's plate joins cm's
+        self.box(MET3, plate.right - 0.5, plate.bottom + 1.0, c1["plate"].left + 0.5, plate.bottom + 3.0)
+
+    def wire_x(self):
+        c1 = self.plates["xc1"][0]
+        level = snap(c1["plate"].bottom - 1.2)
+
+        # m24 drains and rs on a met3 track over the m24 rings, hopping up on met4
+        lower = self.drains(*M24) + self.pins[("xrs", "plus")]
+        height = self.above(*M24)
+        riser = lower[0].x
+        self.signal_track(lower, height)
+        self.via3(riser, height)
+        self.box(MET4, riser - 0.25, height - 0.3, riser + 0.25, level)
+
+        # m5 drains drop under their rings to a met4 run in the gap below the row
+        upper = self.drains(*M5)
+        for point in upper:
+            self.box(MET2, point.x - 0.15, level - 0.2, point.x + 0.15, point.y + 0.16)
+            self.box(VIA2, point.x - 0.1, level - 0.1, point.x + 0.1, level + 0.1)
+            self.box(MET3, point.x - 0.3, level - 0.3, point.x + 0.3, level + 0.3)
+            self.via3(point.x, level)
+
+        # c1's top plate leaves through the plate's lower edge
+        leg = snap(c1["top"].center().x)
+        self.box(MET4, leg - 0.25, level - 0.25, leg + 0.25, c1["top"].bottom + 1.0)
+        xs = [leg, riser] + [point.x for point in upper]
+        self.box(MET4, min(xs) - 0.25, level - 0.25, max(xs) + 0.25, level + 0.25)
 
     def draw(self):
-        self.nets = {net for device in self.devices.values() for net in device["nets"]}
+        self.nets = {net for device in self.devices.values() for net in device["nets"]} - SIGNALS
         y = 0.0
-        for names in ROWS:
-            y = self.row(names, y)
+        for groups in ROWS:
+            y = self.row(groups, y)
         self.trunks()
+        self.wire_gate()
+        self.wire_x()
         self.layout.write(OUT)
 
 
