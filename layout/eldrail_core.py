@@ -73,7 +73,6 @@ RING_GAP = 0.3
 RESISTOR_PITCH = 2.2
 GROUP_GAP = 4.0
 SIGNAL_RISE = 1.0
-SIGNAL_CLEARANCE = 2.0
 
 # magic counts a mim's top-plate met4 over its met3 plate as wiring (84 aF/um2), so the top
 # contact covers a tenth of the plate, in percent
@@ -242,6 +241,7 @@ class Core:
         self.pins = {}
         self.plates = {}
         self.tops = {}
+        self.reach = {}
 
     def box(self, layer, left, bottom, right, top):
         index = self.layout.layer(*layer)
@@ -267,12 +267,16 @@ class Core:
     # a terminal is a met1 point; an ordinary net's stub rises on met2 to its track above the row
     def terminal(self, net, x, y, pin=None):
         x, y = snap(x), snap(y)
-        self.box(MET1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-        self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         if pin:
             self.pins.setdefault(pin, []).append(db.DPoint(x, y))
-        if net not in SIGNALS:
-            self.terminals.append((net, x, y - 0.16, "met2"))
+        if net in SIGNALS:
+            return
+        self.landing(x, y)
+        self.terminals.append((net, x, y - 0.16, "met2"))
+
+    def landing(self, x, y):
+        self.box(MET1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+        self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     # guard rings stand RING_GAP apart, bridged with tap so that their contacts stay apart
     def transistor(self, name, cell_name, nets, x, y):
@@ -292,8 +296,7 @@ class Core:
         self.box(MCON, origin_x - 0.085, y + 0.06, origin_x + 0.085, y + 0.23)
         if name:
             self.tops[name] = y + outer.height()
-            if SIGNALS & set(nets):
-                self.signal_tops.append(y + outer.height())
+            self.reach[name] = origin_y + min(strip.top for strip in strips)
 
         if self.previous_top is not None:
             shared = min(self.previous_top, y + outer.height())
@@ -378,13 +381,12 @@ class Core:
         return x, top
 
     def row(self, groups, y):
-        self.terminals, self.signal_tops = [], []
+        self.terminals = []
         x, top = LEFT_EDGE, y
         for names in groups:
             x, height = self.group(names, x, y)
             x, top = x + GROUP_GAP, max(top, height)
-        clear = [height + SIGNAL_RISE + SIGNAL_CLEARANCE for height in self.signal_tops]
-        return self.channel(max([top + 1.5] + clear))
+        return self.channel(top + 1.5)
 
     # tracks on met3 above the row, one a net
     def channel(self, y):
@@ -433,31 +435,50 @@ class Core:
         xs = [point.x for point in points] + list(reach)
         self.box(MET3, min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
         for point in points:
+            self.landing(point.x, point.y)
             self.box(MET2, point.x - 0.15, point.y - 0.16, point.x + 0.15, y + 0.2)
             self.box(VIA2, point.x - 0.1, y - 0.1, point.x + 0.1, y + 0.1)
+
+    # met4 run straight across the drain strips, which it reaches through a via stack on each
+    def strip_run(self, points, y, reach=()):
+        xs = [point.x for point in points] + list(reach)
+        self.box(MET4, min(xs) - 0.25, y - 0.2, max(xs) + 0.25, y + 0.2)
+        for point in points:
+            self.stack(point.x, y)
+
+    def stack(self, x, y):
+        self.landing(x, y)
+        self.box(MET2, x - 0.15, y - 0.225, x + 0.15, y + 0.225)
+        self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(MET3, x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+        self.via3(x, y)
 
     def via3(self, x, y):
         self.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
+    # height where every strip of a branch can be reached
+    def across(self, *names):
+        return snap(min(self.reach[name] for name in names) - 0.5)
+
     def wire_gate(self):
         cm, c1 = self.plates["xcm"][0], self.plates["xc1"][0]
 
-        # pmos cascode and boost source drains, run into cm's plate
+        # pmos cascode and boost source drains, into cm's plate on met3
         upper = self.drains("xcascode_p_out", "xsource_up")
-        height = self.above("xcascode_p_out", "xsource_up")
+        height = self.across("xcascode_p_out", "xsource_up")
         plate = cm["plate"]
-        self.signal_track(upper, height, [plate.left + 1.0])
-        if height + 0.2 > plate.top:
-            self.box(MET3, plate.left, plate.top - 1.0, plate.left + 0.8, height + 0.2)
-        self.label(MET3_LABEL, "gate", upper[0].x, height)
+        end = snap(plate.left - 1.0)
+        self.strip_run(upper, height, [end])
+        self.via3(end, height)
+        self.box(MET3, end - 0.2, height - 0.3, plate.left + 1.0, height + 0.3)
+        self.label(MET4_LABEL, "gate", upper[0].x, height)
 
-        # nmos cascode and sink drains, up to cm's bottom-plate contact on met4
+        # nmos cascode and sink drains, up to cm's bottom-plate contact
         lower = self.drains("xcascode_n_out", "xsink_out")
-        height = self.above("xcascode_n_out", "xsink_out")
+        height = self.across("xcascode_n_out", "xsink_out")
         riser = snap(cm["contact"].center().x)
-        self.signal_track(lower, height, [riser])
-        self.via3(riser, height)
-        self.box(MET4, riser - 0.24, height - 0.3, riser + 0.24, cm["contact"].bottom + 1.0)
+        self.strip_run(lower, height, [riser])
+        self.box(MET4, riser - 0.24, height - 0.2, riser + 0.24, cm["contact"].bottom + 1.0)
 
         # c1's plate joins cm's
         self.box(MET3, plate.right - 0.5, plate.bottom + 1.0, c1["plate"].left + 0.5, plate.bottom + 3.0)
@@ -477,6 +498,7 @@ class Core:
         # m5 drains drop under their rings to a met4 run in the gap below the row
         upper = self.drains(*M5)
         for point in upper:
+            self.landing(point.x, point.y)
             self.box(MET2, point.x - 0.15, level - 0.2, point.x + 0.15, point.y + 0.16)
             self.box(VIA2, point.x - 0.1, level - 0.1, point.x + 0.1, level + 0.1)
             self.box(MET3, point.x - 0.3, level - 0.3, point.x + 0.3, level + 0.3)
