@@ -126,10 +126,39 @@ and the servo capacitor (70.7 um) are now 2, 3 and 6 square units in parallel (2
 Wiring of the drawn core
 ------------------------
 
-Extraction gives 4.66 pF of wiring capacitance in all. The gate carries 449 fF of it (117 fF to
-vss and 68 fF to x, beside C1), casc 469 fF and the mirror gate 460 fF. With the extracted core
-in the regulator the supply rejection at 100 kHz fell from 26.95 to 26.53 dB against 26 dB
-(psrr, slow), and the load-step undershoot rose from 143.4 to 156.4 mV (load_step, fast). The
-gate runs about 600 um on met3 and met4 from the output cascodes to C1 and Cm, because every net
-reaches the trunks at the block's left edge. Placing C1 and Cm between the output cascode rows
-would shorten it.
+The first drawing ran every net on met3 tracks above its row into met4 trunks at the block's left
+edge. The gate ran about 600 um from the output cascodes to C1 and Cm, and x about 263 um.
+Extraction gave 4.66 pF of wiring capacitance in all, 449 fF of it on the gate (117 fF to vss and
+68 fF to x). With that core in the regulator the supply rejection at 100 kHz fell from 26.95 to
+26.53 dB against 26 dB (psrr, slow), and the load-step undershoot rose from 143.4 to 156.4 mV
+(load_step, fast).
+
+C1 and Cm are now placed at the end of the pmos cascode row, M5 beside C1, and M24 and rs in the
+row below. The gate and x have their own wires and never reach the trunks. The gate runs on met4
+straight across the drain strips of the nmos and pmos output cascodes, which it reaches through a
+via stack on each strip, and ends on the bottom plates of Cm and C1. x leaves C1's top plate
+through its lower edge, runs on met4 in the gap under the row to the M5 drains and drops onto a
+met3 track over the M24 rings. rs is drawn as ten units of 24.8 um so that it fits the M24 row.
+
+Magic counts the met4 of a MIM's top contact over the met3 plate as wiring (84 aF/um2). That was
+the 68 fF from the gate to x across C1, and 46 fF to vout across Cm and 133 fF between vout and
+casc across Cc. The MIM units are now drawn with their top contact over a tenth of the plate (ccov
+10 in Magic's generator). The plate areas and the extracted MIMs are unchanged.
+
+The figures come from ``signoff extract signoff/eldrail_core.toml``, capacitance only, in fF.
+
+=================  ==============  =====
+net                first drawing   now
+=================  ==============  =====
+gate, to vss       117             82
+gate, in all       449             278
+x, to vss          25              17
+x, in all          115             40
+all nets           4,660           4,062
+=================  ==============  =====
+
+The gate stays above the 150 fF aimed at. Most of what is left arises inside the unit devices,
+where the drain strips of the output branch lie beside the cascode gates (36 fF to bias_ncascode,
+16 fF to bias_pcascode), the neighbouring sources (35 fF to casc, 24 fF to fold_out) and the pmos
+wells (39 fF to vin). Shorter drain contacts would cut it, at the cost of series resistance in the
+cascodes, and were not tried.

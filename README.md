@@ -97,30 +97,48 @@ and each failure met so far, with its cause and fix, in `doc/design_notes.rst`.
 
 `layout/eldrail_core.py` draws `eldrail_core` into `build/gds/eldrail_core.gds` (`make layout`).
 Magic's own sky130 generators write one unit device of each size, and the script places the
-fingers in rows and draws every wire: met2 stubs from each terminal, one met3 track a net above
-each row, and met4 trunks at the left edge, where the ports are labelled. The table at the top of
-the script holds each transistor's finger width, length and finger count. The input pair is common
-centroid, the mirrors, the folding sources, M5 with M6 and M24 with MB and M6B are interdigitated,
-and every matched group has a dummy at each end.
+fingers in rows. The table at the top of the script holds each transistor's finger width, length
+and finger count. The input pair is common centroid, the mirrors, the folding sources, M5 with M6
+and M24 with MB and M6B are interdigitated, and every matched group has a dummy at each end.
+
+C1 and Cm are placed at the end of the pmos cascode row, beside the amplifier's output branch,
+with M5 next to C1 and M24 and rs in the row below. The gate and x are drawn as their own wires.
+The gate runs on met4 across the drains of the output cascodes into the plates of Cm and C1, and
+x runs from C1's top plate to the M5 and M24 drains and rs. Every other net has a met2 stub from
+each terminal, one met3 track a net above each row and a met4 trunk at the left edge, where its
+port is labelled.
 
 ![eldrail_core](doc/eldrail_core_layout.png)
 
 `signoff run signoff/eldrail_core.toml` checks the drawing (KLayout's and Magic's DRC, LVS,
-extraction with capacitance only) and runs `benches/core_block.sp` on the extracted core.
-
-The figures below come from one `signoff run signoff/eldrail_core.toml` (71 s of wall time), on
-the extracted core.
+extraction with capacitance only, the planted LVS fault) and runs `benches/core_block.sp` on the
+extracted core. The figures below come from one such run (SIGNOFF PASS, 63 s of wall time), on the
+extracted core.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
 | core_gain, dc gain from fb to the gate (60 dB or more) | 74.74 dB | 71.57 dB | 74.12 dB |
 | the same on the schematic (`signoff sim ... --schematic`) | 74.85 dB | 71.59 dB | 74.30 dB |
 
-The core is 115,825 um2 with 4,660 fF of extracted wiring capacitance, and both DRC decks and LVS
-pass.
+The core is 131,276 um2 with 4,062 fF of extracted wiring capacitance. Of that, the gate carries
+278 fF (82 fF to vss) and x 40 fF (17 fF to vss), from `signoff extract
+signoff/eldrail_core.toml`. The wiring is described in `doc/design_notes.rst`.
 
 The extracted core is simulated in the regulator's benches through its layout key in
-`signoff/eldrail.toml`. `make picture` renders the picture above from the GDS.
+`signoff/eldrail.toml`. Each figure below is from one `signoff sim signoff/eldrail.toml BENCH
+--corner CORNER --samples 0` on the extracted core, beside the schematic figure of the results run.
+
+| row | bench, corner | schematic | extracted core |
+|---|---|---|---|
+| psrr_100k | psrr, slow | 26.95 dB | 26.80 dB |
+| load_step_undershoot | load_step, fast | 143.3 mV | 155.8 mV |
+| load_step_overshoot | load_step, fast | 136.1 mV | 142.3 mV |
+| phase_margin_light | stability, typical | 53.5 deg | 48.5 deg |
+| phase_margin_heavy | stability, typical | 69.3 deg | 71.3 deg |
+| gain_margin_light | stability, typical | 50.6 dB | 50.5 dB |
+| servo_phase_margin | stability, typical | 108.2 deg | 99.7 deg |
+
+`make picture` renders the picture above from the GDS.
 
 ## Tools
 
