@@ -162,3 +162,15 @@ where the drain strips of the output branch lie beside the cascode gates (36 fF 
 16 fF to bias_pcascode), the neighbouring sources (35 fF to casc, 24 fF to fold_out) and the pmos
 wells (39 fF to vin). Shorter drain contacts would cut it, at the cost of series resistance in the
 cascodes, and were not tried.
+
+Regulator with the rerouted core
+--------------------------------
+
+With the rerouted core in the regulator the supply rejection at 100 kHz rose from 26.53 to 26.80 dB
+(psrr, slow), but the load-step undershoot stayed at 155.8 mV (load_step, fast), against 156.4 mV
+with the first drawing. The light-load phase margin fell from 51.9 to 48.5 degrees and the servo's
+from 104.1 to 99.7 degrees (stability, typical, first drawing and rerouted core). The same run with
+the MIM units' full top contacts gave 48.6 and 100.0 degrees, so the loss comes from the new wiring
+and not from the MIM contacts. Its cause is not found yet, and the slow and fast corners of
+stability were not run on the rerouted core.
+

@@ -73,18 +73,18 @@ RING_GAP = 0.3
 RESISTOR_PITCH = 2.2
 GROUP_GAP = 4.0
 SIGNAL_RISE = 1.0
-
-# magic counts a mim's top-plate met4 over its met3 plate as wiring (84 aF/um2), so the top
-# contact covers a tenth of the plate, in percent
-MIM_CONTACT = 10
 LEFT_EDGE = 3.0
+
+# magic counts the met4 of a mim's top contact over its met3 plate as wiring (84 aF/um2), so the
+# contact covers only a tenth of the plate (percent)
+MIM_CONTACT = 10
 
 LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (
     (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20))
 TAP = (65, 44)
 TAP_IMPLANT = {"nfet": (94, 20), "pfet": (93, 44)}
 CAPM = (89, 44)
-MET3_LABEL, MET4_LABEL = (70, 5), (71, 5)
+MET4_LABEL = (71, 5)
 
 
 def snap(value):
