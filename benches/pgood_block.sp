@@ -1,18 +1,30 @@
-* eldrail power-good block, divider and comparator over a power cycle and a fast output fall
+* eldrail power-good block, divider and comparator over a power cycle, a fast output fall and slow ramps
 .include ../spice/eldrail_divider.spice
 .include ../spice/eldrail_pgood.spice
 
-* test 0 is the power cycle, test 1 the fast fall with vin held at 1.8 V
+* test 0 is the power cycle, 1 the fast fall, 2 the slow rise and 3 the slow fall
 .param test=0
 .param ramp=10u hold=30u
-.param vin_full={vdd}
-.param vin_low={1.8*test} vin_high={1.8*test + vin_full*(1 - test)}
 
-* vout follows vin - 0.2 up to 1.8 V in test 0, and falls from 1.8 to 1.5 V in 130 ns in test 1
-.param t_up={2u*test + ramp*2/vdd*(1 - test)}
-.param t_down={2.5u*test + (ramp + hold + ramp*(vdd - 2)/vdd)*(1 - test)}
-.param t_low={2.63u*test + (ramp + hold + ramp*(vdd - 0.2)/vdd)*(1 - test)}
-.param vout_start={1.8*test} vout_end={1.5*test}
+* the falling ramp of the power bench crosses 1.62 V with about 0.13 V across the pass device at
+* 20 mA, so the comparator sees about 1.75 V there and the slow fall is held at that supply
+.param vin_fall=1.75
+
+* 5 mV/us keeps the comparator's delay well under 0.1 mV of output
+.param slow_rate=5e3
+
+* supply levels
+.param vin_low={test == 0 ? 0 : test == 1 ? 1.8 : test == 2 ? vdd : vin_fall}
+.param vin_high={test == 0 ? vdd : vin_low}
+
+* output corners
+* test 0 follows vin - 0.2 up to 1.8 V and back, test 1 falls from 1.8 to 1.5 V in 130 ns
+.param vout_start={test == 1 ? 1.8 : test == 2 ? 1.55 : test == 3 ? 1.8 : 0}
+.param vout_mid={test == 2 ? 1.68 : test == 3 ? 1.66 : 1.8}
+.param vout_end={test == 1 ? 1.5 : test == 2 ? 1.78 : test == 3 ? 1.58 : 0}
+.param t_up={test == 0 ? ramp*2/vdd : test == 1 ? 2u : 1u}
+.param t_down={test == 0 ? ramp + hold + ramp*(vdd - 2)/vdd : test == 1 ? 2.5u : 2u}
+.param t_low={test == 0 ? ramp + hold + ramp*(vdd - 0.2)/vdd : test == 1 ? 2.63u : 2u + abs(vout_end - vout_mid)/slow_rate}
 
 * input capacitance of the error amplifier, measured on its inputs at 3.3 V
 .param ea_input=1.5p
@@ -22,7 +34,7 @@ vsupply supply 0 pwl(0 {vin_low} {ramp} {vin_high} {ramp + hold} {vin_high} {2*r
 rsupply supply vin 1
 vsense vin vin_pg 0
 iib vin ib 1u
-vout_source out_source 0 pwl(0 {vout_start} {t_up} 1.8 {t_down} 1.8 {t_low} {vout_end})
+vout_source out_source 0 pwl(0 {vout_start} {t_up} {vout_mid} {t_down} {vout_mid} {t_low} {vout_end})
 rout out_source vout 1
 vref_source ref_source 0 1.2
 rref ref_source vref 10k
@@ -43,7 +55,7 @@ set num_threads=1
 save v(vout) v(pgood) i(vsense)
 tran 20n 60u 0 20n
 
-* thresholds
+* thresholds on the 10 us ramps
 meas tran pg_rise_v find v(vout) when v(pgood)=0.9 rise=1
 meas tran pg_fall_v find v(vout) when v(pgood)=0.9 fall=1 td=40u
 
@@ -71,5 +83,19 @@ let pg_fall_delay_ns = (pgood_crossing - out_crossing)*1e9
 let pg_compare_delay_ns = (pgood_crossing - tap_crossing)*1e9
 echo "pg_fall_delay_ns = $&pg_fall_delay_ns"
 echo "pg_compare_delay_ns = $&pg_compare_delay_ns"
+
+* static rise
+alterparam test=2
+reset
+save v(vout) v(pgood)
+tran 20n 23u 0 50n
+meas tran pg_rise_static_v find v(vout) when v(pgood)=0.9 rise=1
+
+* static fall
+alterparam test=3
+reset
+save v(vout) v(pgood)
+tran 20n 19u 0 50n
+meas tran pg_fall_static_v find v(vout) when v(pgood)=0.9 fall=1
 .endc
 .end

@@ -105,3 +105,82 @@ Redirection in ngspice control lines
 A comparison written with ``>`` in a ``let`` or ``while`` line is taken by ngspice as output
 redirection, which gave wrong counts and wrote stray files named after the level. The measurement
 include files use ``gt``, ``le`` and ``lt``.
+
+Power-good taps set for the comparator's delay
+----------------------------------------------
+
+The pg_rise and pg_fall taps sat one unit off their nominal places (units 76 and 79) so that the
+readings on the 10 us ramp, which include about 40 ns of comparator delay, fell inside their
+windows. The static thresholds were then 1.6954 V for the rise, below the 1.70 V limit, and
+1.6367 V for the fall (pgood_block, typical, output ramped at 5 mV/us). The taps went back to units
+75 and 80 (1.728 V and 1.620 V), and the comparator's delay was cut instead (see the notes below).
+
+Idle pair pulling the thresholds together
+-----------------------------------------
+
+The keep devices hold about 0.2 uA in the idle pair so that its source stays near its working
+level. That pair always votes against the one in charge, so the static rise fell to 1.715 V and the
+static fall rose to 1.633 V with the taps at 75 and 80 (pgood_block, typical). The keep devices were
+lengthened to 20 um (about 20 nA). Together with a smaller regeneration capacitor and a wider first
+inverter, which do not act on a slow ramp, this gave 1.725 V and 1.625 V.
+
+Comparator delay with large devices
+-----------------------------------
+
+The fall delay was 42.9 ns at typical, 38.8 ns at slow and 46.8 ns at fast (pgood_block). The
+64 um2 input devices load the taps, and o1 can only move as far as the clamp's current allows,
+which is about 0.15 uA near balance, through the gates of ten 8 um2 mirror units and the clamp.
+Quarter-area load units and clamp with 16 um2 input devices gave 20.3 ns at typical with the fall
+tap at unit 80 (pgood_block fast fall, typical).
+
+Comparator delay with more tail current
+---------------------------------------
+
+With the tails at 5 uA and the sink at 4 uA, the fall delay was 19.0 ns (pgood_block fast fall,
+typical). o1 still had to pass through the clamp's low current near balance, so it moved little
+faster.
+
+Comparator delay with a short sink
+----------------------------------
+
+A 0.5 um sink with a 5 uA tail and an 8 fF capacitor from o2 to the mirror gate gave 7.1, 12.1 and
+2.7 ns (pgood_block, typical, slow and fast). The short sink draws far more than its ratio at
+3.3 V, so the comparator took 21 uA at typical and 26 uA at fast, and the static fall rose to
+1.645 V at fast because the sink overpowered xgain before the pair was balanced. It was dropped.
+
+Pull-down on o2 from o1
+-----------------------
+
+An nmos from o2 to vss with its gate on o1 (1 and 2 um wide) was tried to speed up the fall of o2.
+While power is good o1 sits near the nmos threshold at typical and fast, and with the regeneration
+capacitor the stage oscillated: 6 to 32 rises and 34 to 44 uA of supply (pgood_block, typical and
+fast). It was removed.
+
+Comparator delay with a doubled sink
+------------------------------------
+
+A 6 uA sink at 2 um length, with xgain doubled to keep the balance, gave 21.6 ns at typical and
+cost 3 uA (pgood_block). o2 then fell faster, but o1 still rose at about 15 mV/ns near balance, so
+xgain turned off late. It was undone.
+
+Comparator matching against its speed
+-------------------------------------
+
+With 16 um2 input devices and 2 um2 load units the falling threshold spread to 1.5965 to 1.6462 V,
+mean and 3 sigma of 30 samples, and missed pgood_fall_threshold at fast (power). The static fall
+had a sigma of 6.5 mV (pgood_block, fast, 20 samples). Larger devices help the spread and cost
+delay, as the table shows (pgood_block, static fall sigma at fast from 20 samples, fall delay at
+typical).
+
+============================  ===========  =========
+input devices, load units     sigma (mV)   delay (ns)
+============================  ===========  =========
+16 um2, 2 um2                 6.5          23.0
+32 um2, 2 um2                 5.4          29.8
+16 um2, 8 um2                 5.2          32.6
+32 um2, 8 um2                 4.1          38.7
+24 um2, 2 um2, 5 uA tails     5.6          23.5
+============================  ===========  =========
+
+The last line was kept. The 5 uA tails bring the rise reading on the 10 us ramp back to
+1.7485 V at typical from 1.7554 V with 3 uA tails (power), and the comparator draws 8.1 uA.

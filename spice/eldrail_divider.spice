@@ -7,8 +7,7 @@ xdummy_vout vout vout vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 
 * string
 * 108 units of 2.08 kohm make 225 kohm, and w=1.5 holds the fb ratio to 2.6 mV at 3 sigma
-* fb is tapped at unit 72, pg_rise at 76 and pg_fall at 79, counted from vss. The power-good taps
-* sit one unit off 1.7275 V and 1.620 V to centre the thresholds on the comparator's delay
+* fb is tapped at unit 72, pg_rise at 75 (1.728 V) and pg_fall at 80 (1.620 V), counted from vss
 xunit1 vss n1 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit2 n1 n2 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit3 n2 n3 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
@@ -83,13 +82,13 @@ xunit71 n70 n71 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit72 n71 fb vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit73 fb n73 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit74 n73 n74 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
-xunit75 n74 n75 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
-xunit76 n75 pg_rise vss sky130_fd_pr__res_high_po w=1.5 l=8.4
-xunit77 pg_rise n77 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
+xunit75 n74 pg_rise vss sky130_fd_pr__res_high_po w=1.5 l=8.4
+xunit76 pg_rise n76 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
+xunit77 n76 n77 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit78 n77 n78 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
-xunit79 n78 pg_fall vss sky130_fd_pr__res_high_po w=1.5 l=8.4
-xunit80 pg_fall n80 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
-xunit81 n80 n81 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
+xunit79 n78 n79 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
+xunit80 n79 pg_fall vss sky130_fd_pr__res_high_po w=1.5 l=8.4
+xunit81 pg_fall n81 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit82 n81 n82 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit83 n82 n83 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit84 n83 n84 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
