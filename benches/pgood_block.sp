@@ -10,8 +10,8 @@
 * 20 mA, so the comparator sees about 1.75 V there and the slow fall is held at that supply
 .param vin_fall=1.75
 
-* 5 mV/us keeps the comparator's delay well under 0.1 mV of output
-.param slow_rate=5e3
+* slow enough that the comparator's delay adds well under 1 mV. At 5 mV/us the fall read 1 mV low
+.param slow_rate=2e3
 
 * supply levels
 .param vin_low={test == 0 ? 0 : test == 1 ? 1.8 : test == 2 ? vdd : vin_fall}
@@ -20,8 +20,8 @@
 * output corners
 * test 0 follows vin - 0.2 up to 1.8 V and back, test 1 falls from 1.8 to 1.5 V in 130 ns
 .param vout_start={test == 1 ? 1.8 : test == 2 ? 1.55 : test == 3 ? 1.8 : 0}
-.param vout_mid={test == 2 ? 1.68 : test == 3 ? 1.66 : 1.8}
-.param vout_end={test == 1 ? 1.5 : test == 2 ? 1.78 : test == 3 ? 1.58 : 0}
+.param vout_mid={test == 2 ? 1.69 : test == 3 ? 1.655 : 1.8}
+.param vout_end={test == 1 ? 1.5 : test == 2 ? 1.765 : test == 3 ? 1.585 : 0}
 .param t_up={test == 0 ? ramp*2/vdd : test == 1 ? 2u : 1u}
 .param t_down={test == 0 ? ramp + hold + ramp*(vdd - 2)/vdd : test == 1 ? 2.5u : 2u}
 .param t_low={test == 0 ? ramp + hold + ramp*(vdd - 0.2)/vdd : test == 1 ? 2.63u : 2u + abs(vout_end - vout_mid)/slow_rate}
@@ -88,14 +88,14 @@ echo "pg_compare_delay_ns = $&pg_compare_delay_ns"
 alterparam test=2
 reset
 save v(vout) v(pgood)
-tran 20n 23u 0 50n
+tran 20n 40u 0 50n
 meas tran pg_rise_static_v find v(vout) when v(pgood)=0.9 rise=1
 
 * static fall
 alterparam test=3
 reset
 save v(vout) v(pgood)
-tran 20n 19u 0 50n
+tran 20n 38u 0 50n
 meas tran pg_fall_static_v find v(vout) when v(pgood)=0.9 fall=1
 .endc
 .end

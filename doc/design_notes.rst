@@ -184,3 +184,22 @@ input devices, load units     sigma (mV)   delay (ns)
 
 The last line was kept. The 5 uA tails bring the rise reading on the 10 us ramp back to
 1.7485 V at typical from 1.7554 V with 3 uA tails (power), and the comparator draws 8.1 uA.
+
+Fall delay still over its limit
+-------------------------------
+
+With the devices above and the regeneration capacitor the fall delay is 23.5, 22.7 and 25.2 ns
+(pgood_block, typical, slow and fast) against 10 ns. The tap reaches the reference 4 to 6 ns after
+the output passes 1.62 V, because the 43 kohm tap drives the input gate and 20 fF of wiring. The
+rest is o1 rising through the clamp's low current near balance. The falling threshold is unchanged
+by the delay at the power bench's slope of 0.27 V/us. A stage whose swing at o1 is bounded near
+balance, or a larger bias current at o1, is the next step.
+
+Rise threshold spread on the power-up ramp
+------------------------------------------
+
+The rise on the 10 us ramp reads 22 to 25 mV above the static rise (pgood_block, three corners),
+because o1 sits near vin while power-good is low and must come down through the clamp, about 70 ns
+at 0.33 V/us. With a sigma of about 5 mV the rise reads 1.7329 to 1.7642 V at typical and 1.7273
+to 1.7629 V at fast, mean and 3 sigma of 30 samples (power), above the 1.755 V limit of
+pgood_rise_threshold_mismatch. At slow it reads 1.6836 to 1.7153 V, inside the power-up dip.
