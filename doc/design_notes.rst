@@ -271,3 +271,44 @@ because o1 sits near vin while power-good is low and must come down through the 
 at 0.33 V/us. With a sigma of about 5 mV the rise reads 1.7329 to 1.7642 V at typical and 1.7273
 to 1.7629 V at fast, mean and 3 sigma of 30 samples (power), above the 1.755 V limit of
 pgood_rise_threshold_mismatch. At slow it reads 1.6836 to 1.7153 V, inside the power-up dip.
+
+Input devices of the same area at w/l 1.5
+-----------------------------------------
+
+Of the input loading that delays the fall tap, about 1.6 ns is Miller capacitance across the fall
+input's drain overlap and about 1.4 ns its gate. The divider alone with 20 fF reaches the tap
+crossing 1.8 ns after the output passes 1.62 V, and 4.9 ns with the comparator on it (transient of
+the divider and comparator at 1.8 V, typical). Input devices of w=6 l=4 keep the 24 um2 and halve
+the overlap and drain area. The fall delay became 21.1 ns (pgood_block, typical), with the static
+rise at 1.7196 V and the static fall at 1.6263 V. The row stays missed, so the devices went back to
+w=12 l=2.
+
+Push-pull second stage
+----------------------
+
+The fixed 3 uA sink on o2 was replaced by a copy of xgain on the mirror gate (xgain_ref, w=2.5
+l=0.5) feeding an nmos mirror (two w=6 l=2 devices) onto o2. o2 then switches where o1 meets the
+mirror gate, and its pull-down grows with the input instead of holding 3 uA. The fall delay became
+18.5 ns and the static rise 1.7306 V (pgood_block, typical). o1 still had to rise about 0.3 V
+through the clamp after the tap crossed, so the row stayed missed and the sink went back.
+
+Push-pull second stage with w/l 1.5 input devices
+-------------------------------------------------
+
+Both changes above together gave 15.8, 18.0 and 14.2 ns of fall delay (pgood_block, typical, slow
+and fast). The rise on the 10 us ramp then read 12.1, 5.7 and 11.2 mV above the static rise
+(1.7312, 1.7294 and 1.7378 V) instead of 22 to 25 mV. It was not kept, for two reasons. The static
+fall moved up to 1.6316, 1.6277 and 1.6371 V, which leaves the fast corner about 8 mV from the top
+of pgood_fall_threshold before any mismatch. The short xgain_ref also conducts well above its share
+of the mirror current while power is good, because the mirror gate then sits only about a threshold
+below vin, so the comparator drew 11.7 uA at typical and 13.5 uA at fast against 11 uA. A 1 um long
+xgain_ref, alone or with xgain, cut the draw to 5.7 uA but raised the delay to 34.3 and 30.7 ns
+(pgood_block, typical), because xgain and its copy then no longer match in threshold and length
+modulation.
+
+The rows pgood_fall_delay and pgood_rise_threshold_mismatch stay open. The attempts point to the
+same limit. After the tap crosses, the input pair's current grows at about 70 uS times 1.7 mV/ns
+and must move o1 (about 26 fF in an ac run of the comparator at 1.8 V, typical) by some 0.3 V, which
+takes about 14 ns. A stage that holds o1 near
+the mirror gate in both states needs a clamp referred to vin with much less than a threshold of
+offset, which the g5v0d10v5 devices cannot give at 1.8 V of input.
