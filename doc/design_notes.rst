@@ -309,6 +309,6 @@ modulation.
 The rows pgood_fall_delay and pgood_rise_threshold_mismatch stay open. The attempts point to the
 same limit. After the tap crosses, the input pair's current grows at about 70 uS times 1.7 mV/ns
 and must move o1 (about 26 fF in an ac run of the comparator at 1.8 V, typical) by some 0.3 V, which
-takes about 14 ns. A stage that holds o1 near
-the mirror gate in both states needs a clamp referred to vin with much less than a threshold of
-offset, which the g5v0d10v5 devices cannot give at 1.8 V of input.
+takes about 14 ns. A stage that holds o1 near the mirror gate in both states needs a clamp referred
+to vin with much less than a threshold of offset, which the g5v0d10v5 devices cannot give at 1.8 V
+of input.
