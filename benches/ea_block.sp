@@ -1,7 +1,7 @@
 * eldrail_ea block testbench
 .include ../spice/eldrail_ea.spice
 
-.param vref_v=1.2 out_v=1.0 error_v=0.1
+.param vref_v=1.2 out_v=1.0 error_v=0.1 swing_v=0.35
 
 * amplifier under test
 vsupply supply 0 {vdd}
@@ -23,6 +23,36 @@ bdrive drive 0 v = {vref_v} + 1000*v(servo_hold)
 vstim drive stim dc 0 ac 1
 * 50 kohm like the divider tap, noiseless so that the noise figure is the amplifier's own
 rinp stim inp 50k noisy=0
+
+* gain at the top of the swing, out = vin - 0.35 V
+vsupply_top supply_top 0 {vdd}
+rsupply_top supply_top vin_top 1
+ibias_top 0 ib_top 2u
+rref_top ref inm_top 10k noisy=0
+xamp_top vin_top 0 inp_top inm_top out_top casc_top ib_top eldrail_ea
+cout_top out_top 0 8p
+ccasc_top casc_top casc_ref 3p
+bservo_top servo_error_top 0 v = {vdd - swing_v} - v(out_top)
+rservo_top servo_error_top servo_hold_top 1g
+cservo_top servo_hold_top 0 1
+bdrive_top drive_top 0 v = {vref_v} + 1000*v(servo_hold_top)
+vstim_top drive_top stim_top dc 0 ac 1
+rinp_top stim_top inp_top 50k noisy=0
+
+* gain at the bottom of the swing, out = 0.35 V
+vsupply_bottom supply_bottom 0 {vdd}
+rsupply_bottom supply_bottom vin_bottom 1
+ibias_bottom 0 ib_bottom 2u
+rref_bottom ref inm_bottom 10k noisy=0
+xamp_bottom vin_bottom 0 inp_bottom inm_bottom out_bottom casc_bottom ib_bottom eldrail_ea
+cout_bottom out_bottom 0 8p
+ccasc_bottom casc_bottom casc_ref 3p
+bservo_bottom servo_error_bottom 0 v = {swing_v} - v(out_bottom)
+rservo_bottom servo_error_bottom servo_hold_bottom 1g
+cservo_bottom servo_hold_bottom 0 1
+bdrive_bottom drive_bottom 0 v = {vref_v} + 1000*v(servo_hold_bottom)
+vstim_bottom drive_bottom stim_bottom dc 0 ac 1
+rinp_bottom stim_bottom inp_bottom 50k noisy=0
 
 * short-circuit transconductance
 vsupply_gm supply_gm 0 {vdd}
@@ -58,12 +88,14 @@ ccasc_sink casc_sink casc_ref 3p
 
 .control
 set num_threads=1
-save out inp inm inp_gm inm_gm vsupply#branch vforce_gm#branch vforce_source#branch vforce_sink#branch
+save out inp inm out_top inp_top inm_top out_bottom inp_bottom inm_bottom inp_gm inm_gm vsupply#branch vforce_gm#branch vforce_source#branch vforce_sink#branch
 
 tran 10n 4u
 let offset = v(inp) - v(inm)
 meas tran offset_v avg offset from=3u to=4u
 meas tran out_level avg v(out) from=3u to=4u
+meas tran out_top_level avg v(out_top) from=3u to=4u
+meas tran out_bottom_level avg v(out_bottom) from=3u to=4u
 meas tran supply_a avg vsupply#branch from=3u to=4u
 meas tran source_a avg vforce_source#branch from=3u to=4u
 meas tran sink_a avg vforce_sink#branch from=3u to=4u
@@ -76,16 +108,26 @@ set source_ua = $&value
 let value = -sink_a*1e6
 set sink_ua = $&value
 set out_level = $&out_level
+set out_top_level = $&out_top_level
+set out_bottom_level = $&out_bottom_level
 
 ac dec 20 1 1g
 let gain = mag(v(out)/(v(inp) - v(inm)))
+let gain_top = mag(v(out_top)/(v(inp_top) - v(inm_top)))
+let gain_bottom = mag(v(out_bottom)/(v(inp_bottom) - v(inm_bottom)))
 let transconductance = mag(i(vforce_gm)/(v(inp_gm) - v(inm_gm)))
 meas ac gain_1hz find gain at=1
+meas ac gain_top_1hz find gain_top at=1
+meas ac gain_bottom_1hz find gain_bottom at=1
 meas ac gm_1hz find transconductance at=1
 let ugf = 0
 meas ac ugf when gain=1
 let value = 20*log10(gain_1hz)
 set gain_db = $&value
+let value = 20*log10(gain_top_1hz)
+set gain_top_db = $&value
+let value = 20*log10(gain_bottom_1hz)
+set gain_bottom_db = $&value
 let value = gm_1hz*1e6
 set gm_us = $&value
 set ugf_hz = $&ugf
@@ -98,6 +140,8 @@ let value = inoise_total*1e6
 set noise_uvrms = $&value
 
 echo "ea_gain_db = $gain_db"
+echo "ea_gain_top_db = $gain_top_db"
+echo "ea_gain_bottom_db = $gain_bottom_db"
 echo "ea_ugf_hz = $ugf_hz"
 echo "ea_gm_us = $gm_us"
 echo "ea_noise_uvrms = $noise_uvrms"
@@ -106,5 +150,7 @@ echo "ea_source_ua = $source_ua"
 echo "ea_sink_ua = $sink_ua"
 echo "ea_supply_ua = $supply_ua"
 echo "ea_out_v = $out_level"
+echo "ea_out_top_v = $out_top_level"
+echo "ea_out_bottom_v = $out_bottom_level"
 .endc
 .end

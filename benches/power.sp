@@ -14,7 +14,7 @@ rload vout 0 90
 
 .control
 set num_threads=1
-save v(vout) v(pgood) v(xdut.xloop.gate) v(vin)
+save v(vout) v(pgood) v(xdut.xloop.gate) v(vin) v(xdut.xloop.vin_core) v(xdut.xloop.xcore.xea.bias_fold)
 tran 20n 80u 0 20n
 
 * power-up settling and overshoot, against the output at the end of the hold
@@ -51,5 +51,26 @@ let gate_behind = v(vin) - (vin_final - gate_final) - v(xdut.xloop.gate)
 meas tran gate_lag_v max gate_behind from=$&vout_reached to=10u
 let gate_lag_mv = gate_lag_v*1000
 echo "gate_lag_mv = $&gate_lag_mv"
+
+* largest dip below 1.70 V once the output has first reached it
+meas tran vout_1v70 when v(vout)=1.70 rise=1
+meas tran vout_after_1v70 min v(vout) from=$&vout_1v70 to=59u
+let dip_after_1v70_mv = (1.70 - vout_after_1v70)*1000
+if dip_after_1v70_mv lt 0
+  let dip_after_1v70_mv = 0
+end
+echo "dip_after_1v70_mv = $&dip_after_1v70_mv"
+
+* folding-source bias, as its source-gate voltage, within 5% of its level at the end of the hold
+let fold_bias = v(xdut.xloop.vin_core) - v(xdut.xloop.xcore.xea.bias_fold)
+meas tran fold_bias_final find fold_bias at=59u
+let settle_sig = fold_bias
+let settle_final = fold_bias_final
+let settle_band = 0.05*fold_bias_final
+let settle_from = 0
+let settle_to = 59u
+.include measure/settle.inc
+let bias_fold_settle_us = settle_us
+echo "bias_fold_settle_us = $&bias_fold_settle_us"
 .endc
 .end

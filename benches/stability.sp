@@ -38,6 +38,7 @@ let ti2 = i(vprobe)
 let pm_light_deg = loop_pm_deg
 let gm_light_db = loop_gm_db
 let fc_light_hz = loop_fc_hz
+meas ac loop_gain_100hz_db find tloop_db at=100
 echo "pm_light_deg = $&pm_light_deg"
 echo "gm_light_db = $&gm_light_db"
 echo "fc_light_hz = $&fc_light_hz"

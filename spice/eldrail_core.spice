@@ -8,8 +8,9 @@ xfvf vout vss x ib_fvf eldrail_fvf
 xc1 x gate sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * cascode miller capacitor
-* 3 pF from vout into the output cascode source
-xcc vout casc sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+* 5 pF from vout into the output cascode source, scaled with the amplifier's transconductance
+* to hold the phase margin at 0.1 mA
+xcc vout casc sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * direct miller capacitor
 * 1 pF carries the phase lead past the cascode's pole at 20 mA, where the crossover is near 30 MHz

@@ -3,47 +3,59 @@
 * bias diode and nmos mirrors
 * w/l 4 keeps the mirrors near 0.1 V vdsat, so the tail still has 0.21 V margin at the slow corner
 xbias_diode ib ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 11 uA tail, sized with c1 for 26 dB of supply rejection at 100 kHz
-xtail tail ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=88 l=4 ad=25.52 as=25.52 pd=176.58 ps=176.58
-* 3 uA into the folding source diode, so the folding sources keep the mirror fed during a power-up ramp
-xbias_fold_sink bias_fold ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 1 uA, still saturated at 0.28 V on the slow corner
-xbias_pcascode_sink bias_pcascode ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 15 uA tail. The supply rejection at 100 kHz grows with the pair's transconductance, and the
+* light-load phase margin falls by about 2 degrees for each further uA
+xtail tail ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* 3 uA down the folding-source chain
+xbias_fold_sink bias_pcascode ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* pmos bias
-* same l as the folding sources
-xbias_fold_diode bias_fold bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* weak diode, leaves 0.54 to 0.73 V across the folding sources
-xbias_pcascode_diode bias_pcascode bias_pcascode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.45 l=5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+* folding-source chain
+* copies of a folding source and its cascode at one ninth of the current, so the copy's drain
+* voltage is the folding sources' own. The resistor drops 0.17 to 0.2 V between the two gates,
+* which leaves 0.21 to 0.23 V across the folding sources, about 0.1 V above their saturation voltage
+xbias_fold_diode fold_copy bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=28.7 l=2 ad=8.323 as=8.323 pd=57.98 ps=57.98
+xbias_pcascode_copy bias_fold bias_pcascode fold_copy vin sky130_fd_pr__pfet_g5v0d10v5 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
+xbias_pcascode_res bias_fold bias_pcascode vss sky130_fd_pr__res_high_po w=0.35 l=62
+
+* start-up pull-down
+* the ramp lifts start through 0.2 pF until ib runs, and xstart_pull turns the folding sources and
+* every bias that hangs on them on before ib arrives. A 1 ms ramp lifts nothing, but then the
+* chain has time of its own
+xstart_cap vin start sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xstart_release start ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xstart_pull bias_pcascode start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * 1 pF holds the cascode gate to vin at high frequency
 xbias_pcascode_cap vin bias_pcascode sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 4 uA into the nmos cascode diode, so that the 3.5 pF of cascode gates follows a 10 us power-up ramp
-xbias_ncascode_source bias_ncascode bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias_ncascode_source bias_ncascode bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=38.3 l=2 ad=11.107 as=11.107 pd=77.18 ps=77.18
 
 * nmos cascode bias
-* puts casc 0.2 V above the mirror vdsat and low enough for gain at out = 0.5 V
-xbias_ncascode_diode bias_ncascode bias_ncascode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* the cascode gate is a 4 uA node. Without 2 pF on it, Cc drags it along with casc above a few
-* hundred kHz and takes away part of the cascode transconductance that the compensation relies on.
+* puts casc 0.05 to 0.1 V above the mirror vdsat, so the output keeps its gain at 0.35 V
+xbias_ncascode_diode bias_ncascode bias_ncascode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* the cascode gate is a 4 uA node. The 0.2 pF keeps Cc from dragging it along with casc above a
+* few hundred kHz, where the compensation relies on the cascode transconductance
 xbias_ncascode_cap vss bias_ncascode sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * input pair
-* weak inversion, 75 uS each at 4 uA. Area for flicker and offset, l = 1 for a low gate voltage at ss
+* weak inversion at 7.5 uA each. Area for flicker and offset, l = 1 for a low gate voltage at ss
 xinput_p fold_mirror inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
 xinput_m fold_out inm tail vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
 
 * folding sources
-* 28 uA each, long and strongly inverted for a low gm, low flicker and low offset
-xfold_mirror fold_mirror bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=47 l=8 ad=13.63 as=13.63 pd=94.58 ps=94.58
-xfold_out fold_out bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=47 l=8 ad=13.63 as=13.63 pd=94.58 ps=94.58
+* 28 uA each at 0.09 to 0.12 V of saturation voltage, so the output swings to 0.35 V below vin
+xfold_mirror fold_mirror bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=270 l=2 ad=78.3 as=78.3 pd=540.58 ps=540.58
+xfold_out fold_out bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=270 l=2 ad=78.3 as=78.3 pd=540.58 ps=540.58
 
 * pmos cascodes
-* weak inversion and short l keep the source-gate voltage low at 2.1 V input
-xcascode_p_mirror mirror bias_pcascode fold_mirror vin sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.7 ad=92.8 as=92.8 pd=640.58 ps=640.58
-xcascode_p_out out bias_pcascode fold_out vin sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.7 ad=92.8 as=92.8 pd=640.58 ps=640.58
+* weak inversion for about 0.12 V of saturation voltage. Longer channels give more gain but also
+* substrate current, which at l = 1.5 took 10 dB of the gain at out = 1.0 V
+xcascode_p_mirror mirror bias_pcascode fold_mirror vin sky130_fd_pr__pfet_g5v0d10v5 w=460 l=1 ad=133.4 as=133.4 pd=920.58 ps=920.58
+xcascode_p_out out bias_pcascode fold_out vin sky130_fd_pr__pfet_g5v0d10v5 w=460 l=1 ad=133.4 as=133.4 pd=920.58 ps=920.58
 
 * nmos cascodes
-* 22 uA each in weak inversion for a high gm_c, l = 1 for gain
+* 20 uA each in weak inversion for a high gm_c. A wider or longer cascode adds capacitance on casc
+* and costs phase margin at 0.1 mA
 xcascode_n_mirror mirror bias_ncascode mirror_source vss sky130_fd_pr__nfet_g5v0d10v5 w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58
 xcascode_n_out out bias_ncascode casc vss sky130_fd_pr__nfet_g5v0d10v5 w=600 l=1 ad=174 as=174 pd=1200.58 ps=1200.58
 
@@ -55,7 +67,7 @@ xmirror_out casc mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=3 ad=69.6 a
 * slew boost pair
 * the tail comes from bias_fold like the thresholds, so the boost cannot fire at power-up
 * before the thresholds conduct
-xboost_feed boost_bias bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xboost_feed boost_bias bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=38.3 l=2 ad=11.107 as=11.107 pd=77.18 ps=77.18
 xboost_bias boost_bias boost_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 4 uA tail, the only boost current at rest besides its feed
 xboost_tail boost_tail boost_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -66,8 +78,8 @@ xboost_m boost_down inm boost_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 ad
 * boost threshold
 * 3.8 uA each, 0.95 of the boost tail, so the boost acts only beyond about 100 mV of error. A
 * narrower dead zone let the boost fire in turn up and down during the power-up ramp.
-xthreshold_up boost_up bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=9.5 l=8 ad=2.755 as=2.755 pd=19.58 ps=19.58
-xthreshold_down boost_down bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=9.5 l=8 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xthreshold_up boost_up bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=36.4 l=2 ad=10.556 as=10.556 pd=73.38 ps=73.38
+xthreshold_down boost_down bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=36.4 l=2 ad=10.556 as=10.556 pd=73.38 ps=73.38
 
 * boost mirrors
 * diodes in strong inversion for ratio accuracy
