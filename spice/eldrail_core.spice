@@ -15,4 +15,17 @@ xcc vout casc sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * direct miller capacitor
 * 1 pF carries the phase lead past the cascode's pole at 20 mA, where the crossover is near 30 MHz
 xcm vout gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* gate clamp
+* a 1/3000 copy of the pass device feeds about 20 uA of sink. Any excess is mirrored four times
+* into the gate, so the pass source-gate voltage stops near where its saturated current would be
+* 60 mA. In dropout on the power-up ramp the gate then waits there instead of near vss and has
+* less to catch up. A tighter limit held the output at 1.733 V with 20 mA at 2.1 V, slow, where
+* the pass device is in triode
+xlimit_sense limit_sense gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimit_sink limit_sense ib_ea vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xlimit_diode limit_sense limit_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlimit_mirror limit_pull limit_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlimit_pdiode limit_pull limit_pull vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlimit_source gate limit_pull vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends eldrail_core

@@ -22,7 +22,7 @@ xbias_pcascode_res bias_fold bias_pcascode vss sky130_fd_pr__res_high_po w=0.35 
 * every bias that hangs on them on before ib arrives. A 1 ms ramp lifts nothing, but then the
 * chain has time of its own
 xstart_cap vin start sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xstart_release start ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xstart_release start bias_ncascode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xstart_pull bias_pcascode start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 1 pF holds the cascode gate to vin at high frequency
