@@ -18,12 +18,15 @@ xbias_pcascode_copy bias_fold bias_pcascode fold_copy vin sky130_fd_pr__pfet_g5v
 xbias_pcascode_res bias_fold bias_pcascode vss sky130_fd_pr__res_high_po w=0.35 l=62
 
 * start-up pull-down
-* the ramp lifts start through 0.2 pF until ib runs, and xstart_pull turns the folding sources and
-* every bias that hangs on them on before ib arrives. A 1 ms ramp lifts nothing, but then the
-* chain has time of its own
+* the ramp lifts start through 0.2 pF. Until the nmos cascode bias is up, xstart_pull turns the
+* folding sources and every bias that hangs on them on, and xstart_gate keeps the pass device on,
+* because the amplifier can only source until then. Start is released by the nmos cascode bias
+* rather than by ib, because that bias comes last. A 1 ms ramp lifts nothing, but then the chain
+* has time of its own
 xstart_cap vin start sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xstart_release start bias_ncascode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xstart_pull bias_pcascode start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_pull bias_fold start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_gate out start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 1 pF holds the cascode gate to vin at high frequency
 xbias_pcascode_cap vin bias_pcascode sky130_fd_pr__cap_mim_m3_1 w=22 l=22
