@@ -105,3 +105,110 @@ Redirection in ngspice control lines
 A comparison written with ``>`` in a ``let`` or ``while`` line is taken by ngspice as output
 redirection, which gave wrong counts and wrote stray files named after the level. The measurement
 include files use ``gt``, ``le`` and ``lt``.
+
+Amplifier swing at the top of the range
+---------------------------------------
+
+The amplifier must keep its gain with the output 0.35 V below its supply. With folding sources of
+47/8 um at 28 uA (0.45 to 0.5 V of saturation voltage) and a weak diode for the pmos cascode bias,
+the gain there was 10.8, 17.5 and 7.4 dB (ea_block, typical, slow and fast). The folding sources
+are now 270/2 um, which leaves 0.09 to 0.12 V of saturation voltage, and both pmos gate biases come
+from one chain: a copy of a folding source and of its cascode at one ninth of the current, with
+0.17 to 0.2 V across a resistor between the two gates. The copy's drain voltage is then the folding
+sources' own, 0.21 to 0.23 V at the three corners (operating point of the amplifier alone at
+out = 1.0 V, an ngspice run outside signoff).
+
+Even so, the gain at the top of the range stayed at 44 to 49.5 dB at the fast corner with the 11 uA
+tail, for folding sources from 240/4 to 720/4 um. At 85 C the weak-inversion cascode needs about
+0.12 V, and the folding source saturates only gradually above its saturation voltage, so the output
+resistance at the top cannot exceed about 4 Mohm. The gain came within the 50 dB row only with more
+transconductance (see below).
+
+Substrate current in long pmos cascodes
+---------------------------------------
+
+Pmos cascodes of 690/1.5 um, tried for more gain at the top of the range, took the gain at
+out = 1.0 V from 66.5 to 46.5 dB at typical and to 38.5 dB at fast (ea_block). The kit's model
+gives these devices enough substrate current at 2 V across them to add about 0.4 uS at the output.
+At l = 2 the loss showed at the slow corner (51 dB). The cascodes stay at l = 1.
+
+Gain at the bottom of the swing
+-------------------------------
+
+With the output at 0.35 V the gain was 39.2, 54.0 and 34.6 dB (ea_block, three corners), because
+the nmos cascode bias held casc near 0.33 V and left the output cascode in triode. The cascode bias
+diode went from 3/4 to 16/4 um, which puts casc 0.05 to 0.1 V above the mirror's saturation
+voltage. A wider and longer nmos cascode (900/1.5 um) added 1 to 2 dB at the bottom at the fast
+corner but cost 2 degrees of phase margin at 0.1 mA (stability, typical), and the cascode stays at
+600/1 um.
+
+Transconductance and the light-load margin
+------------------------------------------
+
+The gain at both ends of the swing rises with the input pair's tail, but the phase margin at 0.1 mA
+falls by about 2 degrees for each uA, because the amplifier's path outweighs the capacitive paths
+(C1 through x, Cm and Cc) up to a higher frequency. With the 3 pF Cc and the 600/1 um nmos cascode,
+tails of 11, 13 and 14 uA gave 51.8, 47.8 and 45.8 degrees, and with the 900/1.5 um cascode, 16 and
+20 uA gave 39.8 and 32.7 degrees (stability, typical). A larger Cc carries the lead back, and 5 pF
+with a 15 uA tail gives 48.3 to 48.8 degrees at 0.1 mA and 60.6 degrees or more at 20 mA
+(stability, three corners). At a 16 uA tail, 5.5 and 6 pF gave the same margin (46.8 degrees,
+stability, typical), so Cc stays at 5 pF. The gain at the top of the range is 56.2, 61.0 and
+51.1 dB and at the bottom 54.9, 56.5 and 52.0 dB (ea_block, three corners). The larger
+transconductance also took the supply rejection at 100 kHz from 27.0 to 30.0 dB at the slow corner
+and the load-step undershoot at the fast corner from 143 to 105 mV.
+
+Power-up bias sequence at the slow corner
+-----------------------------------------
+
+At ss and -40 C the bias block's current arrives only when the input passes about 1.65 V, 5.0 us
+into the ramp, and the output reaches 1.70 V 0.6 us later. The folding-source gate (about 3 pF)
+then had to slew down by 1.3 V on a 1.5 uA share of that current, and the nmos cascode bias
+followed it by another 1.3 us. Until then the amplifier could only source, and the output fell to
+1.42 V after it had reached 1.70 V (power, slow). A start-up pull-down now acts on the
+folding-source chain while the ramp lifts its gate through 0.2 pF, so the chain and every bias that
+hangs on it are on before the bias current arrives.
+
+Released by the bias current itself, the pull-down let go about 0.5 us before the nmos cascode bias
+was up. Power-good then rose once, but the output jumped through its threshold at about 4 V/us when
+that bias came, and the rise read 1.760 V (power, slow). Released by the nmos cascode bias instead,
+the amplifier still lifted the gate while it could only source, and the output fell from 1.26 V to
+0.69 V before it first reached 1.70 V (power, slow). A second pull-down, on the gate, now holds the
+pass device on until the same release. At 1/2 um it was too weak once the chain's pull-down acted
+on the folding-source gate directly (the output fell to 0.87 V), and it is 4/2 um. Power-good rises
+once at 1.725, 1.734 and 1.722 V, and the folding-source bias is within 5% of its level 5.4, 5.7
+and 4.7 us into the ramp (power, three corners). At the slow corner the output first reaches 1.70 V
+at 5.57 us, so that bias is still 0.18 us late and the pmos cascode bias about 0.7 us late, but the
+output rises without a dip.
+
+The nmos cascode bias was also tried from the bias current through a 100 kohm resistor, with 6 uA
+down the folding-source chain. Without the pull-down the output dipped to 1.27 V after reaching
+1.70 V, and with the pull-down released by the bias current it fell from 1.39 V to 0.28 V before it
+first reached 1.70 V (power, slow).
+
+Gate clamp at power-up
+----------------------
+
+In dropout the amplifier pulls the gate towards vss, and at the fast corner the gate was 0.64 V
+behind its held level when the output first reached 1.782 V, for 98 mV of overshoot (power, fast).
+A copy of the pass device in the core now senses the gate, and its current above a limit taken from
+the amplifier's bias is mirrored back into the gate. The limit must leave the pass device enough
+gate drive in triode at 2.1 V and 20 mA. With 13 uA of limit the output there was held at 1.733 V
+(dc, slow). With 20 uA it is 1.7997 V, and the overshoot is 59.7, 41.9 and 67.1 mV (power, three
+corners). With the start-up pull-down that holds the gate low (see above) the overshoot is 59.7,
+60.4 and 67.1 mV. The gate still lags by 0.39 to 0.49 V (gate_lag_mv), but it starts from the clamp
+level and the larger tail catches it up in time.
+
+Amplifier output current with a 15 uA tail
+------------------------------------------
+
+The rows ea_source and ea_sink ask for 20 uA each way with 100 mV of input error. The slew boost
+does not act below its 105 mV dead zone, so only the tail acts there. With the 15 uA tail the
+amplifier gives 10.9, 12.3 and 9.8 uA (ea_block, three corners), up from 8.0, 9.1 and 7.2 uA. The
+gate clamp does not act in the amplifier alone.
+
+Amplifier output current with a 20 uA tail
+------------------------------------------
+
+A 20 uA tail gave 14.5, 16.4 and 13.0 uA (ea_block, three corners), still short of 20 uA, and the
+phase margin at 0.1 mA fell to 32.1 to 33.9 degrees (stability, three corners), so the tail was not
+taken above 15 uA.
