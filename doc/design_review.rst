@@ -100,3 +100,96 @@ figures quoted in the last column come from the schematic at the corners of ``si
      - margin
      - The bench also measures the largest deviation of the other sign after each edge.
      - ``load_step`` (load_step_rebound_up, load_step_rebound_down)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read from its netlists and from waveforms of the power, load_step, stability
+and noise benches at the three corners. Its findings start at row 13. The figures in the fix column
+are from the schematic (``signoff sim`` of the bench named, one run at each corner, typical, slow
+and fast in that order) unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Fast, 3.6 V, 0.1 mA. The folding sources took 0.6 to 0.83 V, so the pmos output cascode
+       had 11 mV across it with the gate at 2.94 V. The amplifier's top rail was near vin - 0.9 V,
+       and the light-load loop gain fell to 57 dB.
+     - violates the specification's amplifier
+     - Folding sources of 270/2 um at 0.09 to 0.12 V of saturation voltage, with the pmos cascode
+       bias taken from a copy of the folding source and its cascode. Gain at out = vin - 0.35 V is
+       56.2, 61.0 and 51.1 dB, at out = 0.35 V 54.9, 56.5 and 52.0 dB (ea_block). Loop gain at
+       100 Hz and 0.1 mA is 94.7, 89.2 and 90.1 dB (stability). Noise 29.1, 26.3, 30.5 uVrms.
+     - ``ea_block`` (ea_gain_top, ea_gain_bottom, every corner), ``stability`` prints
+       loop_gain_100hz_db
+   * - 14
+     - Power-up, slow. bias_fold followed the input until 5.0 us, the folding sources were off,
+       casc rode up with the output through Cc, and the output dipped to 1.46 V, so power-good
+       rose twice and its rise read 1.697 V.
+     - loses two rows
+     - A start-up pull-down on the folding-source chain, lifted by the ramp through 0.2 pF and
+       released by the nmos cascode bias, and a second one that holds the gate low until the same
+       release. No dip after the output first reaches 1.70 V at any corner, and power-good rises
+       once. At slow the folding-source bias still settles 0.18 us after the output first reaches
+       1.70 V, and the pmos cascode bias about 0.7 us after.
+     - ``power`` prints dip_after_1v70_mv and bias_fold_settle_us (pgood_rises_once,
+       pgood_rise_threshold)
+   * - 15
+     - Power-up, fast. The gate lagged its held level by 0.50 V when the output first reached
+       1.782 V, and the output overshot by 120 mV.
+     - loses a row
+     - A gate clamp in the core: a copy of the pass device senses the gate, and its current above
+       a limit taken from the amplifier's bias is mirrored back into the gate, so in dropout the
+       gate waits near its working level. It acts only in dropout, so it cannot fire in turn with
+       the boost. Overshoot 59.7, 60.4 and 67.1 mV (power).
+     - ``power`` prints gate_lag_mv (powerup_overshoot, every corner)
+   * - 16
+     - PSRR at 100 kHz, slow, 27.0 dB, 1 dB over the limit before any wiring exists.
+     - loses a row once drawn
+     - The 15 uA tail raises the amplifier's transconductance and gives 30.0 dB at slow on the
+       schematic. The gate and x are drawn as short routes on met4 and met3.
+     - ``psrr`` on the extracted core, every corner
+   * - 17
+     - Load steps at fast, 143 mV down and 136 mV up, where the gate must cross about 0.5 V inside
+       the 1 us edge at the main path's slew.
+     - margin
+     - The larger tail and Cc give 94.0, 81.7 and 105.5 mV down and 100.6, 99.8 and 105.6 mV up
+       (load_step).
+     - ``load_step`` and ``startup_step`` on the extracted core
+   * - 18
+     - Noise at fast, 37.5 uVrms, from the nmos mirror, the input pair and the folding sources.
+     - note
+     - None needed for the limit. After the changes of row 13 the largest contributors at fast are
+       the nmos mirror (13.7 uVrms a device), the input pair (10.4) and the folding sources (8.6),
+       read from a ``.noise`` run of the noise bench with per-device summaries on the schematic.
+     - ``noise`` (output_noise and its stretch row, every corner)
+   * - 19
+     - The power-good rise read 1.697 to 1.749 V on the 10 us ramp, with taps set one unit off to
+       absorb about 40 ns of comparator delay, so the static threshold sat low in its window.
+     - loses a row
+     - Taps back at units 75 and 80, smaller and faster comparator devices and a small
+       regeneration capacitor. The static rise and fall are 1.7226, 1.7282, 1.7221 V and 1.6240,
+       1.6246, 1.6230 V (pgood_block). The fall delay came down from 39 to 47 ns to 22.7 to 25.2 ns,
+       not under 10 ns, and the 30-sample rise on the ramp reads above 1.755 V at typical and fast.
+       Both rows stay open after three recorded attempts each (``doc/design_notes.rst``).
+     - ``pgood_block`` (pgood_rise_static, pgood_fall_static, pgood_fall_delay), ``power`` with
+       30 samples (pgood_rise_threshold_mismatch)
+   * - 20
+     - eldrail_pass tied its gate wire capacitance to the global node 0.
+     - hygiene
+     - eldrail_pass has a vss port.
+     - read in the netlist
+   * - 21
+     - A restart soon after a power-down starts from charged nodes (x at 0.55 to 0.85 V, the gate
+       near 0 V) that no bench tried.
+     - margin
+     - A bench that restarts 10 us after the fall. It showed 245.7 mV of restart overshoot and four
+       power-good rises at slow on the first circuit. See rows 22 and 23.
+     - ``power_cycle`` (restart_overshoot, restart_pgood_rises_twice, every corner)
