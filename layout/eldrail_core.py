@@ -9,38 +9,48 @@ import klayout.db as db
 TRANSISTORS = {
     # amplifier bias
     "xbias_diode": (8, 4, 2),
-    "xtail": (8, 4, 11),
+    "xtail": (8, 4, 15),
     "xbias_fold_sink": (8, 4, 3),
-    "xbias_pcascode_sink": (8, 4, 1),
-    "xbias_fold_diode": (5, 8, 1),
-    "xbias_pcascode_diode": (0.45, 5, 1),
-    "xbias_ncascode_source": (10, 8, 1),
-    "xbias_ncascode_diode": (3, 4, 1),
+    "xbias_fold_diode": (14.35, 2, 2),
+    "xbias_pcascode_copy": (21, 1, 3),
+    "xbias_ncascode_source": (19.15, 2, 2),
+    "xbias_ncascode_diode": (8, 4, 2),
+    # start-up
+    "xstart_release": (8, 4, 2),
+    "xstart_pull": (1, 4, 1),
+    "xstart_gate": (4, 2, 1),
     # amplifier signal path
     "xinput_p": (20, 1, 20),
     "xinput_m": (20, 1, 20),
-    "xfold_mirror": (11.75, 8, 4),
-    "xfold_out": (11.75, 8, 4),
-    "xcascode_p_mirror": (20, 0.7, 16),
-    "xcascode_p_out": (20, 0.7, 16),
+    "xfold_mirror": (22.5, 2, 12),
+    "xfold_out": (22.5, 2, 12),
+    "xcascode_p_mirror": (23, 1, 20),
+    "xcascode_p_out": (23, 1, 20),
     "xcascode_n_mirror": (25, 1, 24),
     "xcascode_n_out": (25, 1, 24),
     "xmirror_in": (20, 3, 12),
     "xmirror_out": (20, 3, 12),
     # slew boost
-    "xboost_feed": (10, 8, 1),
+    "xboost_feed": (19.15, 2, 2),
     "xboost_bias": (8, 4, 2),
     "xboost_tail": (8, 4, 2),
     "xboost_p": (20, 1, 10),
     "xboost_m": (20, 1, 10),
-    "xthreshold_up": (9.5, 8, 1),
-    "xthreshold_down": (9.5, 8, 1),
+    "xthreshold_up": (18.2, 2, 2),
+    "xthreshold_down": (18.2, 2, 2),
     "xboost_diode_up": (0.42, 2, 1),
     "xboost_diode_down": (0.42, 2, 1),
     "xsource_up": (10.75, 2, 4),
     "xsource_down": (11, 2, 1),
     "xsink_diode": (1, 4, 1),
     "xsink_out": (3.9, 4, 1),
+    # gate clamp
+    "xlimit_sense": (1, 0.5, 1),
+    "xlimit_sink": (10, 2, 8),
+    "xlimit_diode": (2, 1, 1),
+    "xlimit_mirror": (4, 1, 1),
+    "xlimit_pdiode": (2, 1, 1),
+    "xlimit_source": (4, 1, 1),
     # fvf stage
     "xmb": (1, 4, 1),
     "xm6b": (1, 4, 1),
@@ -55,10 +65,12 @@ RESISTORS = {
     "xrdeg": (10.8, 1),
     "xrs": (24.8, 10),
     "xrz": (55, 18),
+    "xbias_pcascode_res": (31, 2),
 }
 
 # cap_mim_m3_1 units are square, and the schematic gives their side and count (m)
-CAPACITORS = ["xc1", "xcm", "xcc", "xbias_pcascode_cap", "xbias_ncascode_cap", "xch", "xcs"]
+CAPACITORS = ["xc1", "xcm", "xcc", "xbias_pcascode_cap", "xbias_ncascode_cap", "xstart_cap",
+              "xch", "xcs"]
 
 SCHEMATIC = ["spice/eldrail_core.spice", "spice/eldrail_ea.spice", "spice/eldrail_fvf.spice"]
 UNITS = "build/gds/units"
@@ -204,24 +216,25 @@ M24 = [f"xm24{unit}" for unit in "abcdefgh"]
 # rows from the bottom up, each a list of groups placed left to right; caps take their count
 # from the schematic's m
 ROWS = [
-    [units("xrz") + units("xrh") + units("xrdeg")],
+    [units("xrz") + units("xrh") + units("xrdeg") + units("xbias_pcascode_res")],
     [["xcc", "xch"]],
     [["xcs"]],
-    [plain("xbias_ncascode_diode", "xbias_diode", "xtail", "xbias_fold_sink", "xbias_pcascode_sink",
-           "xboost_bias", "xboost_tail")],
+    [plain("xbias_ncascode_diode", "xbias_diode", "xtail", "xbias_fold_sink", "xboost_bias", "xboost_tail"),
+     plain("xstart_release", "xstart_pull", "xlimit_sink", "xlimit_diode", "xlimit_mirror")],
     [centroid("xinput_p", "xinput_m")],
     [interleave("xboost_p", "xboost_m")],
     [interleave("xmirror_in", "xmirror_out")],
-    [interleave("xcascode_n_mirror", "xcascode_n_out") + plain("xsink_out", "xsink_diode"),
+    [interleave("xcascode_n_mirror", "xcascode_n_out") + plain("xsink_out", "xstart_gate", "xsink_diode"),
      spread(M24, ["xmb", "xm6b"]),
      units("xrs")],
-    [interleave("xcascode_p_mirror", "xcascode_p_out") + plain("xsource_up"),
+    [interleave("xcascode_p_mirror", "xcascode_p_out") + plain("xsource_up", "xlimit_source", "xlimit_sense"),
      ["xcm", "xc1"],
      spread(M5, ["xm6"])],
-    [interleave("xfold_mirror", "xfold_out") + plain("xbias_fold_diode", "xbias_ncascode_source",
-                                                  "xboost_feed", "xthreshold_up", "xthreshold_down")],
-    [plain("xsource_down", "xboost_diode_up", "xboost_diode_down", "xbias_pcascode_diode")],
-    [["xbias_pcascode_cap", "xbias_ncascode_cap"]],
+    [interleave("xfold_mirror", "xfold_out") + plain("xbias_fold_diode", "xbias_pcascode_copy",
+                                                  "xbias_ncascode_source", "xboost_feed",
+                                                  "xthreshold_up", "xthreshold_down")],
+    [plain("xsource_down", "xboost_diode_up", "xboost_diode_down", "xlimit_pdiode")],
+    [["xbias_pcascode_cap", "xbias_ncascode_cap", "xstart_cap"]],
 ]
 
 # gate and x have their own wires below; every other net runs on tracks and trunks
@@ -295,6 +308,9 @@ class Core:
         self.terminal(gate_net, origin_x + gate.center().x, origin_y + gate.center().y)
         self.box(MCON, origin_x - 0.085, y + 0.06, origin_x + 0.085, y + 0.23)
         if name:
+            lower = min(metal, key=lambda shape: shape.bottom)
+            self.pins[(name, "gate")] = [db.DPoint(snap(origin_x + lower.center().x),
+                                                   snap(origin_y + lower.center().y))]
             self.tops[name] = y + outer.height()
             self.reach[name] = origin_y + min(strip.top for strip in strips)
 
@@ -464,8 +480,8 @@ class Core:
         cm, c1 = self.plates["xcm"][0], self.plates["xc1"][0]
 
         # pmos cascode and boost source drains, into cm's plate on met3
-        upper = self.drains("xcascode_p_out", "xsource_up")
-        height = self.across("xcascode_p_out", "xsource_up")
+        upper = self.drains("xcascode_p_out", "xsource_up", "xlimit_source")
+        height = self.across("xcascode_p_out", "xsource_up", "xlimit_source")
         plate = cm["plate"]
         end = snap(plate.left - 1.0)
         self.strip_run(upper, height, [end])
@@ -473,9 +489,15 @@ class Core:
         self.box(MET3, end - 0.2, height - 0.3, plate.left + 1.0, height + 0.3)
         self.label(MET4_LABEL, "gate", upper[0].x, height)
 
+        # clamp sense gate, on a met4 spur down from the run
+        # the lower gate contact is taken because the upper one lies between the met2 stubs
+        sense = self.pins[("xlimit_sense", "gate")][0]
+        self.stack(sense.x, sense.y)
+        self.box(MET4, sense.x - 0.25, sense.y - 0.3, sense.x + 0.25, height + 0.2)
+
         # nmos cascode and sink drains, up to cm's bottom-plate contact
-        lower = self.drains("xcascode_n_out", "xsink_out")
-        height = self.across("xcascode_n_out", "xsink_out")
+        lower = self.drains("xcascode_n_out", "xsink_out", "xstart_gate")
+        height = self.across("xcascode_n_out", "xsink_out", "xstart_gate")
         riser = snap(cm["contact"].center().x)
         self.strip_run(lower, height, [riser])
         self.box(MET4, riser - 0.24, height - 0.2, riser + 0.24, cm["contact"].bottom + 1.0)
