@@ -61,10 +61,10 @@ TRANSISTORS = {
 
 # res_high_po 0.35 um wide: unit length, units in series
 RESISTORS = {
-    "xrh": (53.8, 10),
+    "xrh": (26.9, 20),
     "xrdeg": (10.8, 1),
     "xrs": (24.8, 10),
-    "xrz": (55, 18),
+    "xrz": (27.5, 36),
     "xbias_pcascode_res": (31, 2),
 }
 
@@ -216,17 +216,15 @@ M24 = [f"xm24{unit}" for unit in "abcdefgh"]
 # rows from the bottom up, each a list of groups placed left to right; caps take their count
 # from the schematic's m
 ROWS = [
-    [units("xrz") + units("xrh") + units("xrdeg") + units("xbias_pcascode_res")],
-    [["xcc", "xch"]],
-    [["xcs"]],
+    [["xch", "xcs"], units("xrh") + units("xbias_pcascode_res")],
     [plain("xbias_ncascode_diode", "xbias_diode", "xtail", "xbias_fold_sink", "xboost_bias", "xboost_tail"),
      plain("xstart_release", "xstart_pull", "xlimit_sink", "xlimit_diode", "xlimit_mirror")],
     [centroid("xinput_p", "xinput_m")],
     [interleave("xboost_p", "xboost_m")],
-    [interleave("xmirror_in", "xmirror_out")],
+    [interleave("xmirror_in", "xmirror_out"), ["xcc"]],
     [interleave("xcascode_n_mirror", "xcascode_n_out") + plain("xsink_out", "xstart_gate", "xsink_diode"),
      spread(M24, ["xmb", "xm6b"]),
-     units("xrs")],
+     units("xrs") + units("xrz") + units("xrdeg")],
     [interleave("xcascode_p_mirror", "xcascode_p_out") + plain("xsource_up", "xlimit_source", "xlimit_sense"),
      ["xcm", "xc1"],
      spread(M5, ["xm6"])],
@@ -237,8 +235,8 @@ ROWS = [
     [["xbias_pcascode_cap", "xbias_ncascode_cap", "xstart_cap"]],
 ]
 
-# gate and x have their own wires below; every other net runs on tracks and trunks
-SIGNALS = {"gate", "x"}
+# gate, x and h have their own wires below; every other net runs on tracks and trunks
+SIGNALS = {"gate", "x", "h"}
 TRUNK_ORDER = ["vout", "vss", "vin"]
 
 
@@ -322,7 +320,8 @@ class Core:
         self.previous_top = y + outer.height()
         return x + outer.width() + RING_GAP, y + outer.height()
 
-    # rs is entered at its lower pad, next to the track of x; the other chains at their upper one
+    # rs is entered at its lower pad, next to the track of x, and rz at its lower pad after rs; the
+    # other chains at their upper one
     def resistor(self, name, index, x, y, pitch):
         cell = self.cell(self.cells[name])
         pads = sorted(self.shapes(cell, MET1), key=lambda shape: shape.bottom)
@@ -331,7 +330,7 @@ class Core:
         self.place(cell, left, bottom)
         low, high = [db.DPoint(snap(left + pad.center().x), snap(bottom + pad.center().y))
                      for pad in pads]
-        entry, far = (low, high) if name == "xrs" else (high, low)
+        entry, far = (low, high) if name in ("xrs", "xrz") else (high, low)
         count = RESISTORS[name][1]
         plus, minus = self.devices[name]["nets"][:2]
         if index == 0:
@@ -404,16 +403,19 @@ class Core:
             x, top = x + GROUP_GAP, max(top, height)
         return self.channel(top + 1.5)
 
-    # tracks on met3 above the row, one a net
+    # tracks on met3 above the row, one a net; a net that stays in one row keeps to its track
     def channel(self, y):
-        nets = sorted({net for net, *_ in self.terminals}, key=self.trunk_index)
+        nets = sorted({net for net, *_ in self.terminals}, key=self.track_index)
         for index, net in enumerate(nets):
             track_y = y + index * TRACK_PITCH
             ends = [x for name, x, _, _ in self.terminals if name == net]
-            trunk = self.trunk_x(net)
-            self.box(MET3, trunk - 0.3, track_y - 0.2, max(ends) + 0.3, track_y + 0.2)
-            self.box(VIA3, trunk - 0.1, track_y - 0.1, trunk + 0.1, track_y + 0.1)
-            self.tracks.setdefault(net, []).append(track_y)
+            if net in self.local:
+                self.box(MET3, min(ends) - 0.3, track_y - 0.2, max(ends) + 0.3, track_y + 0.2)
+            else:
+                trunk = self.trunk_x(net)
+                self.box(MET3, trunk - 0.3, track_y - 0.2, max(ends) + 0.3, track_y + 0.2)
+                self.box(VIA3, trunk - 0.1, track_y - 0.1, trunk + 0.1, track_y + 0.1)
+                self.tracks.setdefault(net, []).append(track_y)
             for name, x, from_y, layer in self.terminals:
                 if name != net:
                     continue
@@ -426,8 +428,11 @@ class Core:
         return math.ceil((y + len(nets) * TRACK_PITCH + ROW_GAP) / 0.01) * 0.01
 
     def trunk_index(self, net):
-        order = TRUNK_ORDER + sorted(self.nets - set(TRUNK_ORDER))
+        order = TRUNK_ORDER + sorted(self.nets - set(TRUNK_ORDER) - self.local)
         return order.index(net)
+
+    def track_index(self, net):
+        return (net in self.local, self.trunk_index(net) if net not in self.local else net)
 
     def trunk_x(self, net):
         return -1.0 - self.trunk_index(net) * TRUNK_PITCH
@@ -462,12 +467,13 @@ class Core:
         for point in points:
             self.stack(point.x, y)
 
-    def stack(self, x, y):
+    def stack(self, x, y, upper=True):
         self.landing(x, y)
         self.box(MET2, x - 0.15, y - 0.225, x + 0.15, y + 0.225)
         self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.box(MET3, x - 0.2, y - 0.3, x + 0.2, y + 0.3)
-        self.via3(x, y)
+        if upper:
+            self.via3(x, y)
 
     def via3(self, x, y):
         self.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
@@ -532,14 +538,34 @@ class Core:
         xs = [leg, riser] + [point.x for point in upper]
         self.box(MET4, min(xs) - 0.25, level - 0.25, max(xs) + 0.25, level + 0.25)
 
+    # h is a high-impedance node between rs and rz, where every 10 fF costs about 0.3 degrees of
+    # the light-load margin, so it runs on met3 along the foot of the row from the lower gate
+    # contacts of m24 to the lower pads of rs and rz
+    def wire_h(self):
+        points = [self.pins[(name, "gate")][0] for name in M24]
+        points += self.pins[("xrs", "minus")] + self.pins[("xrz", "plus")]
+        level = points[0].y
+        for point in points:
+            self.stack(point.x, point.y, upper=False)
+            self.box(MET3, point.x - 0.2, point.y, point.x + 0.2, level)
+        xs = [point.x for point in points]
+        self.box(MET3, min(xs) - 0.2, level - 0.2, max(xs) + 0.2, level + 0.2)
+
     def draw(self):
         self.nets = {net for device in self.devices.values() for net in device["nets"]} - SIGNALS
+        rows = {}
+        for groups in ROWS:
+            for net in {net for names in groups for name in names if name != "dummy"
+                        for net in self.devices[name]["nets"][:2 if name in RESISTORS else None]}:
+                rows[net] = rows.get(net, 0) + 1
+        self.local = {net for net, count in rows.items() if count == 1} & self.nets - set(PORTS)
         y = 0.0
         for groups in ROWS:
             y = self.row(groups, y)
         self.trunks()
         self.wire_gate()
         self.wire_x()
+        self.wire_h()
         self.layout.write(OUT)
 
 
