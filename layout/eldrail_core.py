@@ -218,11 +218,13 @@ M24 = [f"xm24{unit}" for unit in "abcdefgh"]
 ROWS = [
     [["xch", "xcs"], units("xrh") + units("xbias_pcascode_res")],
     [plain("xbias_ncascode_diode", "xbias_diode", "xtail", "xbias_fold_sink", "xboost_bias", "xboost_tail"),
-     plain("xstart_release", "xstart_pull", "xlimit_sink", "xlimit_diode", "xlimit_mirror")],
+     plain("xlimit_sink", "xlimit_diode", "xlimit_mirror")],
     [centroid("xinput_p", "xinput_m")],
     [interleave("xboost_p", "xboost_m")],
     [interleave("xmirror_in", "xmirror_out"), ["xcc"]],
-    [interleave("xcascode_n_mirror", "xcascode_n_out") + plain("xsink_out", "xstart_gate", "xsink_diode"),
+    [interleave("xcascode_n_mirror", "xcascode_n_out") + plain("xsink_out", "xstart_gate", "xstart_release",
+                                                          "xstart_pull", "xsink_diode"),
+     ["xstart_cap"],
      spread(M24, ["xmb", "xm6b"]),
      units("xrs") + units("xrz") + units("xrdeg")],
     [interleave("xcascode_p_mirror", "xcascode_p_out") + plain("xsource_up", "xlimit_source", "xlimit_sense"),
@@ -232,7 +234,7 @@ ROWS = [
                                                   "xbias_ncascode_source", "xboost_feed",
                                                   "xthreshold_up", "xthreshold_down")],
     [plain("xsource_down", "xboost_diode_up", "xboost_diode_down", "xlimit_pdiode")],
-    [["xbias_pcascode_cap", "xbias_ncascode_cap", "xstart_cap"]],
+    [["xbias_pcascode_cap", "xbias_ncascode_cap"]],
 ]
 
 # gate, x and h have their own wires below; every other net runs on tracks and trunks
