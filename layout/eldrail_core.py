@@ -540,9 +540,8 @@ class Core:
         xs = [leg, riser] + [point.x for point in upper]
         self.box(MET4, min(xs) - 0.25, level - 0.25, max(xs) + 0.25, level + 0.25)
 
-    # h is a high-impedance node between rs and rz, where every 10 fF costs about 0.3 degrees of
-    # the light-load margin, so it runs on met3 along the foot of the row from the lower gate
-    # contacts of m24 to the lower pads of rs and rz
+    # h sits between rs and rz, and its wiring capacitance costs light-load phase margin, so it runs
+    # on met3 along the foot of the row from the lower gate contacts of m24 to the pads of rs and rz
     def wire_h(self):
         points = [self.pins[(name, "gate")][0] for name in M24]
         points += self.pins[("xrs", "minus")] + self.pins[("xrz", "plus")]
