@@ -140,6 +140,14 @@ via stack on each strip, and ends on the bottom plates of Cm and C1. x leaves C1
 through its lower edge, runs on met4 in the gap under the row to the M5 drains and drops onto a
 met3 track over the M24 rings. rs is drawn as ten units of 24.8 um so that it fits the M24 row.
 
+In the resized core the gate run also takes the drains of the clamp source (xlimit_source) at the
+end of the pmos cascode row and of the start-up pull-down on the gate (xstart_gate) at the end of
+the nmos cascode row. The clamp's sense device (xlimit_sense) is placed beside the clamp source, and
+a met4 spur drops from the run to its lower gate contact. Cc is placed at the end of the nmos mirror
+row, next to the cascodes that share casc. A net whose terminals all lie in one row keeps to its
+track above that row and gets no trunk. h has its own wire and start stays within one row, for
+the reasons given in the notes below.
+
 Magic counts the met4 of a MIM's top contact over the met3 plate as wiring (84 aF/um2). That was
 the 68 fF from the gate to x across C1, and 46 fF to vout across Cm and 133 fF between vout and
 casc across Cc. The MIM units are now drawn with their top contact over a tenth of the plate (ccov
@@ -147,15 +155,15 @@ casc across Cc. The MIM units are now drawn with their top contact over a tenth 
 
 The figures come from ``signoff extract signoff/eldrail_core.toml``, capacitance only, in fF.
 
-=================  ==============  =====
-net                first drawing   now
-=================  ==============  =====
+=================  ==============  ========
+net                first drawing   rerouted
+=================  ==============  ========
 gate, to vss       117             82
 gate, in all       449             278
 x, to vss          25              17
 x, in all          115             40
 all nets           4,660           4,062
-=================  ==============  =====
+=================  ==============  ========
 
 The gate stays above the 150 fF aimed at. Most of what is left arises inside the unit devices,
 where the drain strips of the output branch lie beside the cascode gates (36 fF to bias_ncascode,
@@ -419,3 +427,72 @@ Amplifier output current with a 20 uA tail
 A 20 uA tail gave 14.5, 16.4 and 13.0 uA (ea_block, three corners), still short of 20 uA, and the
 phase margin at 0.1 mA fell to 32.1 to 33.9 degrees (stability, three corners), so the tail was not
 taken above 15 uA.
+
+Clamp sense gate between the met2 stubs
+---------------------------------------
+
+The first drawing of the resized core reached the gate of the clamp's sense device (1/0.5 um)
+through a via stack on its upper gate contact. Both DRC decks failed on met2 spacing (2 places in
+KLayout, 24 in Magic) and on the met4 enclosure of the via3, and LVS left that gate off the gate
+net (``signoff run signoff/eldrail_core.toml --only drc,lvs``). In so short a unit the upper gate
+contact lies between the met2 stubs of the source and drain, 0.1 um from each. The stack now sits on
+the lower gate contact, below where the stubs start, and a met4 spur joins it to the gate run. Both
+decks are clean and LVS matches.
+
+Light-load margin of the resized core
+-------------------------------------
+
+With the resized core drawn in the earlier way, the phase margin at 0.1 mA was 43.1 and 43.4 degrees
+on the extracted core against 47.9 and 47.7 degrees on the schematic (stability, typical and slow),
+below the 45 degree limit. The servo's margin fell from 107.0 to 97.4 degrees (typical).
+
+The cause was found by running the same stability deck on the extracted netlist with chosen wiring
+capacitors left out (typical). With none of them the margin was 47.8 degrees. With only those on h
+it was 42.8 degrees, with only those on casc 46.5, and with only those on the gate, x, fold_out or
+the nmos mirror gate 47.4 to 48.0 degrees. h joins rs (about 230 kohm) to rz (about 900 kohm) and
+M24's gates. It ran from rz, in the resistor row at the foot of the block, through a trunk at the
+left edge to rs and M24, and carried 131 fF (46 fF to vss, 24 fF to ib_fvf). Against the roughly
+180 kohm seen at h, that wiring alone puts a pole near 7 MHz, close to the 4.5 MHz crossover at
+0.1 mA, so h no longer follows x there.
+
+rz was redrawn as 36 units of 27.5 um beside rs in the M24 row, rh as 20 units of 26.9 um beside the
+hold and servo capacitors, and nets that stay in one row were given no trunk. Cc was first placed
+at the end of the nmos cascode row, which widened the block to 220,930 um2, and then at the end of
+the nmos mirror row. h fell to 63 fF, of which 20 fF was to the neighbouring track of s24 and most
+of the rest in the met2 stubs that rise from the short M24 units to the track above the 28 um row.
+The margin was 45.8 degrees (stability, typical).
+
+h now runs on met3 along the foot of the M24 row, from the lower gate contacts of M24 to the lower
+pads of rs and rz, and carries 28 fF. The margin is 46.9, 46.9 and 47.4 degrees on the extracted
+core against 47.9, 47.7 and 48.1 degrees on the schematic, and the servo's margin 103.7, 104.2 and
+103.9 degrees against 107.0, 107.0 and 107.6 (stability, typical, slow and fast, with the start
+route below). Of the remaining loss, casc carries most (388 fF, with 159 fF to vss).
+
+Start node on the power-up ramp
+-------------------------------
+
+With the margin restored, the power-good rise read 1.773 V on the extracted core against 1.734 V on
+the schematic and the 1.755 V limit, and the gate lagged its held level by 496 mV against 382 mV
+(power, slow). The ramp lifts start through the 0.2 pF start capacitor. That capacitor sat in the
+top row, xstart_release and xstart_pull in the bias row and xstart_gate beside the nmos cascodes, so
+start ran on a trunk through the whole block and carried 130 fF of wiring, which divided the kick.
+With only start's wiring capacitors kept in the extracted netlist, the rise read 1.762 V and the
+overshoot was 114.6 mV. The capacitor, xstart_release and xstart_pull now sit beside xstart_gate at
+the end of the nmos cascode row, and start carries 33 fF. The rise reads 1.7305 V, the overshoot is
+68.0 mV (56.4 mV on the schematic), and the gate lag 476 mV (power, slow).
+
+``benches/power.sp`` probes the folding-source bias as ``xcore.xea.bias_fold``, which the flat
+extracted netlist names ``xcore.xea_bias_fold``, so ``signoff sim`` stops on the extracted core
+with "no such vector as fold_bias". The power figures of the extracted core above come from
+signoff's deck for that run with the probe renamed, run by ngspice directly.
+
+Core gain with the gate clamp
+-----------------------------
+
+core_gain reads -94.7, 66.1 and -92.3 dB on the extracted core and -94.7, 66.2 and -92.2 dB on the
+schematic (core_block, typical, slow and fast), against 60 dB. The bench holds the gate at 1.0 V.
+At 3.3 and 3.6 V that is a source-gate voltage of 2.3 V or more, where the gate clamp conducts fully
+and holds the gate itself. With the clamp source left out of the schematic the gain is 67.8 dB, and
+with the clamp in place and the gate held at 2.2 V it is 68.2 dB (core_block deck, typical, run by
+ngspice directly). The bench's gate level has not been changed yet, so the core's sign-off fails on
+this row.

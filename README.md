@@ -31,7 +31,7 @@ schematic only, and the real-number model and the datasheet follow (see `signoff
 |---|---|---|---|
 | eldrail | `spice/eldrail.spice` | vin vout vref pgood vss | top level with wire-load estimates; `eldrail_open` brings out the pass drain for the loop break |
 | eldrail_bias | `spice/eldrail_bias.spice` | vin vss ib_ea ib_fvf ib_pg | beta multiplier on res_high_po with start-up, 2, 1 and 1 uA out |
-| eldrail_core | `spice/eldrail_core.spice` | vin vss vref fb vout gate ib_ea ib_fvf | amplifier, FVF stage, C1 (1.5 pF), Cc (3 pF) and Cm (1 pF) |
+| eldrail_core | `spice/eldrail_core.spice` | vin vss vref fb vout gate ib_ea ib_fvf | amplifier, FVF stage, C1 (1.5 pF), Cc (5 pF), Cm (1 pF) and the gate clamp |
 | eldrail_ea | `spice/eldrail_ea.spice` | vin vss inp inm out casc ib | nmos-input folded cascode with a slew-boost pair |
 | eldrail_fvf | `spice/eldrail_fvf.spice` | vout vss x ib | M5 with a replica gate held to vss, M24 and the x servo |
 | eldrail_pass | `spice/eldrail_pass.spice` | vin gate vout | 3000/0.5 um pfet with estimated straps |
@@ -102,41 +102,67 @@ and finger count. The input pair is common centroid, the mirrors, the folding so
 and M24 with MB and M6B are interdigitated, and every matched group has a dummy at each end.
 
 C1 and Cm are placed at the end of the pmos cascode row, beside the amplifier's output branch,
-with M5 next to C1 and M24 and rs in the row below. The gate and x are drawn as their own wires.
-The gate runs on met4 across the drains of the output cascodes into the plates of Cm and C1, and
-x runs from C1's top plate to the M5 and M24 drains and rs. Every other net has a met2 stub from
-each terminal, one met3 track a net above each row and a met4 trunk at the left edge, where its
-port is labelled.
+with M5 next to C1 and M24, rs and rz in the row below. Cc is placed at the end of the nmos mirror
+row. The gate, x and the servo node h are drawn as their own wires. The gate runs on met4 across
+the drains of the output cascodes, the boost source and sink, the clamp source and the start-up
+pull-down into the plates of Cm and C1, with a spur to the gate of the clamp's sense device. x runs
+from C1's top plate to the M5 and M24 drains and rs, and h runs on met3 along the foot of the M24
+row to rs and rz. Every other net has a met2 stub from each terminal and one met3 track a net above
+each row. Every port, and every net that leaves its row, also has a met4 trunk at the left edge,
+where the port is labelled.
 
 ![eldrail_core](doc/eldrail_core_layout.png)
 
 `signoff run signoff/eldrail_core.toml` checks the drawing (KLayout's and Magic's DRC, LVS,
 extraction with capacitance only, the planted LVS fault) and runs `benches/core_block.sp` on the
-extracted core. The figures below come from one such run (SIGNOFF PASS, 63 s of wall time), on the
-extracted core.
+extracted core. The figures below come from one such run, `signoff run signoff/eldrail_core.toml
+-j 2`, which took 124 s of wall time and ended in SIGNOFF FAIL. DRC in both decks, LVS, extraction
+and the planted fault passed, and core_gain failed. The bench holds the gate at 1.0 V, where the gate
+clamp conducts at the typical and fast supplies, and the schematic gives the same figures
+(`signoff sim signoff/eldrail_core.toml core_block --schematic`). The cause is described in
+`doc/design_notes.rst`.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| core_gain, dc gain from fb to the gate (60 dB or more) | 74.74 dB | 71.57 dB | 74.12 dB |
-| the same on the schematic (`signoff sim ... --schematic`) | 74.85 dB | 71.59 dB | 74.30 dB |
+| core_gain, dc gain from fb to the gate (60 dB or more), extracted core | -94.71 dB | 66.13 dB | -92.26 dB |
+| the same on the schematic | -94.69 dB | 66.17 dB | -92.23 dB |
 
-The core is 131,276 um2 with 4,062 fF of extracted wiring capacitance. Of that, the gate carries
-278 fF (82 fF to vss) and x 40 fF (17 fF to vss), from `signoff extract
-signoff/eldrail_core.toml`. The wiring is described in `doc/design_notes.rst`.
+The core is 152,837 um2 with 5,309 fF of extracted wiring capacitance (the same run). From
+`signoff extract signoff/eldrail_core.toml`, the nets that the loop is most sensitive to carry the
+following wiring capacitance.
+
+| net | in all | to vss |
+|---|---|---|
+| gate | 316 fF | 86 fF |
+| x | 40 fF | 16 fF |
+| h | 28 fF | 22 fF |
+| casc | 388 fF | 159 fF |
+| nmos mirror gate (mirror) | 570 fF | 158 fF |
+| start | 33 fF | 22 fF |
+
+The wiring and the failures met while drawing it are described in `doc/design_notes.rst`.
 
 The extracted core is simulated in the regulator's benches through its layout key in
 `signoff/eldrail.toml`. Each figure below is from one `signoff sim signoff/eldrail.toml BENCH
---corner CORNER --samples 0` on the extracted core, beside the schematic figure of the results run.
+--corner CORNER --samples 0` on the extracted core, beside the same command with `--schematic`.
+The power figures of the extracted core come from signoff's power deck run by ngspice directly,
+because `benches/power.sp` probes a node by its hierarchical name, which the flat extracted netlist
+does not have (see `doc/design_notes.rst`).
 
 | row | bench, corner | schematic | extracted core |
 |---|---|---|---|
-| psrr_100k | psrr, slow | 26.95 dB | 26.80 dB |
-| load_step_undershoot | load_step, fast | 143.3 mV | 155.8 mV |
-| load_step_overshoot | load_step, fast | 136.1 mV | 142.3 mV |
-| phase_margin_light | stability, typical | 53.5 deg | 48.5 deg |
-| phase_margin_heavy | stability, typical | 69.3 deg | 71.3 deg |
-| gain_margin_light | stability, typical | 50.6 dB | 50.5 dB |
-| servo_phase_margin | stability, typical | 108.2 deg | 99.7 deg |
+| phase_margin_light | stability, typical | 47.9 deg | 46.9 deg |
+| phase_margin_light | stability, slow | 47.7 deg | 46.9 deg |
+| phase_margin_light | stability, fast | 48.1 deg | 47.4 deg |
+| phase_margin_heavy | stability, typical | 61.5 deg | 63.8 deg |
+| gain_margin_light | stability, typical | 50.9 dB | 50.9 dB |
+| servo_phase_margin | stability, typical | 107.0 deg | 103.7 deg |
+| psrr_100k | psrr, slow | 29.96 dB | 29.91 dB |
+| load_step_undershoot | load_step, fast | 105.3 mV | 114.1 mV |
+| load_step_overshoot | load_step, fast | 105.2 mV | 110.3 mV |
+| powerup_overshoot | power, slow | 56.4 mV | 68.0 mV |
+| pgood_rise_threshold | power, slow | 1.7336 V | 1.7305 V |
+| powerup_settling | power, slow | 6.73 us | 6.70 us |
 
 `make picture` renders the picture above from the GDS.
 
