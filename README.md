@@ -116,7 +116,7 @@ where the port is labelled.
 `signoff run signoff/eldrail_core.toml` checks the drawing (KLayout's and Magic's DRC, LVS,
 extraction with capacitance only, the planted LVS fault) and runs `benches/core_block.sp` on the
 extracted core. The figures below come from one such run, `signoff run signoff/eldrail_core.toml
--j 2`, which took 124 s of wall time and ended in SIGNOFF FAIL. DRC in both decks, LVS, extraction
+-j 2`, which took 89 s of wall time and ended in SIGNOFF FAIL. DRC in both decks, LVS, extraction
 and the planted fault passed, and core_gain failed. The bench holds the gate at 1.0 V, where the gate
 clamp conducts at the typical and fast supplies, and the schematic gives the same figures
 (`signoff sim signoff/eldrail_core.toml core_block --schematic`). The cause is described in
