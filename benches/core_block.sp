@@ -3,7 +3,7 @@
 .include ../spice/eldrail_ea.spice
 .include ../spice/eldrail_fvf.spice
 
-.param vref_v=1.2 gate_v=1.0
+.param vref_v=1.2 gate_v={vdd - 1.1}
 
 vsupply vin 0 {vdd}
 vreference vref 0 {vref_v}
