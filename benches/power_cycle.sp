@@ -14,7 +14,7 @@ rload vout 0 90
 
 .control
 set num_threads=1
-save v(vout) v(pgood) v(xdut.xloop.gate) v(xdut.xloop.xcore.x)
+save v(vout) v(pgood) v(xdut.xloop.gate) v(xdut.xloop.xcore.x) v(xdut.xloop.xcore.casc)
 tran 20n 130u 0 20n
 
 * charge left on the core at the restart
@@ -34,6 +34,7 @@ let settle_to = 129u
 .include measure/settle.inc
 echo "restart_settle_us = $&settle_us"
 meas tran restart_rise_v find v(vout) when v(pgood)=0.9 rise=2
+meas tran casc_restart_peak_v max v(xdut.xloop.xcore.casc) from=70u to=129u
 
 * power-good over the whole run
 let rises_sig = v(pgood)

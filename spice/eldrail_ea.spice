@@ -27,6 +27,7 @@ xstart_cap vin start sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xstart_release start bias_ncascode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xstart_pull bias_fold start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstart_gate out start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstart_casc casc start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 1 pF holds the cascode gate to vin at high frequency
 xbias_pcascode_cap vin bias_pcascode sky130_fd_pr__cap_mim_m3_1 w=22 l=22
