@@ -143,13 +143,13 @@ set noise_uvrms = $&value
 * slew boost onset
 * input error at which each boost mirror passes 1 uA into out, out held at 1.0 V
 save inp_source inm_source inp_sink inm_sink @m.xamp_source.xsource_up.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xamp_sink.xsink_out.msky130_fd_pr__nfet_g5v0d10v5[id]
-dc vhigh 1.2 1.5 0.5m
+dc vhigh 1.25 1.45 2m
 let boost_up = abs(@m.xamp_source.xsource_up.msky130_fd_pr__pfet_g5v0d10v5[id])
 let error_up = v(inp_source) - v(inm_source)
 meas dc boost_up_error find error_up when boost_up=1u rise=1
 let value = boost_up_error*1e3
 set boost_up_onset_mv = $&value
-dc vlow 1.2 0.9 -0.5m
+dc vlow 1.15 0.95 -2m
 let boost_down = abs(@m.xamp_sink.xsink_out.msky130_fd_pr__nfet_g5v0d10v5[id])
 let error_down = v(inm_sink) - v(inp_sink)
 meas dc boost_down_error find error_down when boost_down=1u rise=1

@@ -14,7 +14,7 @@ rload vout 0 90
 
 .control
 set num_threads=1
-save v(vout) v(pgood) v(xdut.xloop.gate) v(vin) v(xdut.xloop.vin_core) v(xdut.xloop.xcore.xea.bias_fold)
+save v(vout) v(pgood) v(xdut.xloop.gate) v(vin) v(xdut.xloop.vin_core) v(xdut.xloop.xcore.xea.bias_fold) v(xdut.xloop.xcore.xea.bias_pcascode)
 tran 20n 80u 0 20n
 
 * power-up settling and overshoot, against the output at the end of the hold
@@ -72,5 +72,17 @@ let settle_to = 59u
 .include measure/settle.inc
 let bias_fold_settle_us = settle_us
 echo "bias_fold_settle_us = $&bias_fold_settle_us"
+
+* pmos cascode bias, the same way
+let pcascode_bias = v(xdut.xloop.vin_core) - v(xdut.xloop.xcore.xea.bias_pcascode)
+meas tran pcascode_bias_final find pcascode_bias at=59u
+let settle_sig = pcascode_bias
+let settle_final = pcascode_bias_final
+let settle_band = 0.05*pcascode_bias_final
+let settle_from = 0
+let settle_to = 59u
+.include measure/settle.inc
+let bias_pcascode_settle_us = settle_us
+echo "bias_pcascode_settle_us = $&bias_pcascode_settle_us"
 .endc
 .end

@@ -17,11 +17,13 @@ xcc vout casc sky130_fd_pr__cap_mim_m3_1 w=28.79 l=28.79 m=3
 xcm vout gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * gate clamp
-* a 1/3000 copy of the pass device feeds about 20 uA of sink. Any excess is mirrored four times
-* into the gate, so the pass source-gate voltage stops near where its saturated current would be
-* 60 mA. In dropout on the power-up ramp the gate then waits there instead of near vss and has
-* less to catch up. A tighter limit held the output at 1.733 V with 20 mA at 2.1 V, slow, where
-* the pass device is in triode
+* a w=1 copy of the pass device feeds a sink of ten times ib_ea, about 20 uA (14 uA at slow). Any
+* excess is mirrored four times into the gate. In dropout on the power-up ramp the gate then waits
+* at the clamp level instead of near vss and has less to catch up.
+* The copy is saturated while the pass device is in triode at 2.1 V, so it passes about 1/1750 of
+* the load current (1/1580 at slow), not its 1/3000 share of width. At 2.1 V and slow the clamp
+* starts to act at about 24 mA, and the output is 1.729 V at 30 mA. A looser limit raised the
+* power-up overshoot at fast above 90 mV
 xlimit_sense limit_sense gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlimit_sink limit_sense ib_ea vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xlimit_diode limit_sense limit_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
