@@ -10,9 +10,13 @@ rref vref_src vref 10k
 xdut vin vout vref pgood 0 eldrail
 iload vout 0 dc 100u
 
+* every point of the sweeps converges from the last one within 400 steps; at the default 50 most
+* of them fell back to gmin stepping, five times slower
+.option itl1=400 itl2=400
+
 .control
 set num_threads=1
-save v(vout) v(xdut.xloop.gate) @m.xdut.xloop.xcore.xlimit_sense.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloop.xcore.xlimit_sink.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) v(xdut.xloop.gate)
 * input inner, load outer: 0.1, 10.05 and 20 mA
 dc vsup 2.1 3.6 0.1 iload 100u 20m 9.95m
 let vo = v(vout)
@@ -35,25 +39,17 @@ let gate = v(xdut.xloop.gate)
 let gate_20ma_2v1 = gate[32]
 echo "gate_20ma_2v1 = $&gate_20ma_2v1"
 
-* gate clamp at 2.1 V, 20 to 60 mA
-* the sink carries the whole sense current until the clamp acts and its limit after, so its
-* largest current over the sweep is the limit
+* load margin at 2.1 V: the load at which the output falls 1% below its value at 20 mA, where
+* the gate clamp (or the pass device's dropout) takes over. Figures from the output alone, so
+* that they read the same on the extracted core
 alter vsup dc = 2.1
 dc iload 20m 60m 0.5m
-let sense = abs(@m.xdut.xloop.xcore.xlimit_sense.msky130_fd_pr__pfet_g5v0d10v5[id])
-let sink = abs(@m.xdut.xloop.xcore.xlimit_sink.msky130_fd_pr__nfet_g5v0d10v5[id])
-let clamp_sense_ua = sense[0]*1e6
-let clamp_limit_ua = vecmax(sink)*1e6
-let clamp_headroom = vecmax(sink)/sense[0]
-echo "clamp_sense_ua = $&clamp_sense_ua"
-echo "clamp_limit_ua = $&clamp_limit_ua"
-echo "clamp_headroom = $&clamp_headroom"
-let limit_a = vecmax(sink)
-meas dc clamp_onset when sense=$&limit_a rise=1
-let clamp_onset_ma = clamp_onset*1000
-echo "clamp_onset_ma = $&clamp_onset_ma"
-let vo_clamp = v(vout)
-let vout_30ma_2v1 = vo_clamp[20]
+let vo_load = v(vout)
+let vout_edge = vo_load[0]*0.99
+meas dc iout_edge when v(vout)=$&vout_edge fall=1
+let iout_limit_ma = iout_edge*1000
+echo "iout_limit_ma = $&iout_limit_ma"
+let vout_30ma_2v1 = vo_load[20]
 echo "vout_30ma_2v1 = $&vout_30ma_2v1"
 .endc
 .end

@@ -12,9 +12,18 @@ xdut vin vout vref pgood 0 eldrail
 * 20 mA at 1.8 V
 rload vout 0 90
 
+* the amplifier's bias nodes are xea.bias_fold in the schematic and xea_bias_fold in the flat
+* extracted core. Each name gets 1e15 ohm to ground: the one that does not exist sits at 0 V, so
+* the sum of the two reads the node that does
+rkeep_fold xdut.xloop.xcore.xea.bias_fold 0 1e15
+rkeep_fold_flat xdut.xloop.xcore.xea_bias_fold 0 1e15
+rkeep_pcascode xdut.xloop.xcore.xea.bias_pcascode 0 1e15
+rkeep_pcascode_flat xdut.xloop.xcore.xea_bias_pcascode 0 1e15
+
 .control
 set num_threads=1
-save v(vout) v(pgood) v(xdut.xloop.gate) v(vin) v(xdut.xloop.vin_core) v(xdut.xloop.xcore.xea.bias_fold) v(xdut.xloop.xcore.xea.bias_pcascode)
+save v(vout) v(pgood) v(xdut.xloop.gate) v(vin) v(xdut.xloop.vin_core) v(xdut.xloop.xcore.xea.bias_fold) v(xdut.xloop.xcore.xea_bias_fold) v(xdut.xloop.xcore.xea.bias_pcascode)
+save v(xdut.xloop.xcore.xea_bias_pcascode)
 tran 20n 80u 0 20n
 
 * power-up settling and overshoot, against the output at the end of the hold
@@ -62,7 +71,8 @@ end
 echo "dip_after_1v70_mv = $&dip_after_1v70_mv"
 
 * folding-source bias, as its source-gate voltage, within 5% of its level at the end of the hold
-let fold_bias = v(xdut.xloop.vin_core) - v(xdut.xloop.xcore.xea.bias_fold)
+let fold_node = v(xdut.xloop.xcore.xea.bias_fold) + v(xdut.xloop.xcore.xea_bias_fold)
+let fold_bias = v(xdut.xloop.vin_core) - fold_node
 meas tran fold_bias_final find fold_bias at=59u
 let settle_sig = fold_bias
 let settle_final = fold_bias_final
@@ -74,7 +84,8 @@ let bias_fold_settle_us = settle_us
 echo "bias_fold_settle_us = $&bias_fold_settle_us"
 
 * pmos cascode bias, the same way
-let pcascode_bias = v(xdut.xloop.vin_core) - v(xdut.xloop.xcore.xea.bias_pcascode)
+let pcascode_node = v(xdut.xloop.xcore.xea.bias_pcascode) + v(xdut.xloop.xcore.xea_bias_pcascode)
+let pcascode_bias = v(xdut.xloop.vin_core) - pcascode_node
 meas tran pcascode_bias_final find pcascode_bias at=59u
 let settle_sig = pcascode_bias
 let settle_final = pcascode_bias_final

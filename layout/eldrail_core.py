@@ -17,7 +17,8 @@ TRANSISTORS = {
     "xbias_ncascode_diode": (8, 4, 2),
     # start-up
     "xstart_release": (8, 4, 2),
-    "xstart_pull": (1, 4, 1),
+    "xstart_pull": (2, 4, 1),
+    "xstart_casc": (4, 2, 1),
     "xstart_gate": (4, 2, 1),
     # amplifier signal path
     "xinput_p": (20, 1, 20),
@@ -222,8 +223,9 @@ ROWS = [
     [centroid("xinput_p", "xinput_m")],
     [interleave("xboost_p", "xboost_m")],
     [interleave("xmirror_in", "xmirror_out"), ["xcc"]],
-    [interleave("xcascode_n_mirror", "xcascode_n_out") + plain("xsink_out", "xstart_gate", "xstart_release",
-                                                          "xstart_pull", "xsink_diode"),
+    [interleave("xcascode_n_mirror", "xcascode_n_out") + plain("xsink_out", "xstart_gate", "xstart_casc",
+                                                          "xstart_release", "xstart_pull",
+                                                          "xsink_diode"),
      ["xstart_cap"],
      spread(M24, ["xmb", "xm6b"]),
      units("xrs") + units("xrz") + units("xrdeg")],

@@ -26,7 +26,7 @@ xbias_pcascode_res bias_fold bias_pcascode vss sky130_fd_pr__res_high_po w=0.35 
 * xstart_casc holds casc low for as long as the gate is held. On a restart soon after a power-down
 * the charge left on the bias nodes weakens start, and Cc otherwise carried casc up with the output
 * and cut off the output cascode just before start let go
-xstart_cap vin start sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xstart_cap vin start sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xstart_release start bias_ncascode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xstart_pull bias_fold start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstart_gate out start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
