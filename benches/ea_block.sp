@@ -132,29 +132,12 @@ let value = gm_1hz*1e6
 set gm_us = $&value
 set ugf_hz = $&ugf
 
-
 * noise reports no data while the save list above is in force, so clear it first
 delete all
 noise v(out) vstim dec 20 10 100k
 setplot noise2
 let value = inoise_total*1e6
 set noise_uvrms = $&value
-
-* slew boost onset
-* input error at which each boost mirror passes 1 uA into out, out held at 1.0 V
-save inp_source inm_source inp_sink inm_sink @m.xamp_source.xsource_up.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xamp_sink.xsink_out.msky130_fd_pr__nfet_g5v0d10v5[id]
-dc vhigh 1.25 1.45 2m
-let boost_up = abs(@m.xamp_source.xsource_up.msky130_fd_pr__pfet_g5v0d10v5[id])
-let error_up = v(inp_source) - v(inm_source)
-meas dc boost_up_error find error_up when boost_up=1u rise=1
-let value = boost_up_error*1e3
-set boost_up_onset_mv = $&value
-dc vlow 1.15 0.95 -2m
-let boost_down = abs(@m.xamp_sink.xsink_out.msky130_fd_pr__nfet_g5v0d10v5[id])
-let error_down = v(inm_sink) - v(inp_sink)
-meas dc boost_down_error find error_down when boost_down=1u rise=1
-let value = boost_down_error*1e3
-set boost_down_onset_mv = $&value
 
 echo "ea_gain_db = $gain_db"
 echo "ea_gain_top_db = $gain_top_db"
@@ -165,8 +148,6 @@ echo "ea_noise_uvrms = $noise_uvrms"
 echo "ea_offset_mv = $offset_mv"
 echo "ea_source_ua = $source_ua"
 echo "ea_sink_ua = $sink_ua"
-echo "boost_up_onset_mv = $boost_up_onset_mv"
-echo "boost_down_onset_mv = $boost_down_onset_mv"
 echo "ea_supply_ua = $supply_ua"
 echo "ea_out_v = $out_level"
 echo "ea_out_top_v = $out_top_level"

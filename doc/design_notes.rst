@@ -481,10 +481,12 @@ overshoot was 114.6 mV. The capacitor, xstart_release and xstart_pull now sit be
 the end of the nmos cascode row, and start carries 33 fF. The rise reads 1.7305 V, the overshoot is
 68.0 mV (56.4 mV on the schematic), and the gate lag 476 mV (power, slow).
 
-``benches/power.sp`` probes the folding-source bias as ``xcore.xea.bias_fold``, which the flat
-extracted netlist names ``xcore.xea_bias_fold``, so ``signoff sim`` stops on the extracted core
-with "no such vector as fold_bias". The power figures of the extracted core above come from
-signoff's deck for that run with the probe renamed, run by ngspice directly.
+``benches/power.sp`` probed the folding-source bias as ``xcore.xea.bias_fold``, which the flat
+extracted netlist names ``xcore.xea_bias_fold``, so ``signoff sim`` stopped on the extracted core
+with "no such vector as fold_bias", and the power figures of the extracted core above come from
+signoff's deck for that run with the probe renamed, run by ngspice directly. The bench now gives
+both names a 1e15 ohm resistor to ground and reads their sum, so the name that does not exist adds
+0 V.
 
 Core gain with the gate clamp
 -----------------------------
@@ -494,5 +496,51 @@ schematic (core_block, typical, slow and fast), against 60 dB. The bench holds t
 At 3.3 and 3.6 V that is a source-gate voltage of 2.3 V or more, where the gate clamp conducts fully
 and holds the gate itself. With the clamp source left out of the schematic the gain is 67.8 dB, and
 with the clamp in place and the gate held at 2.2 V it is 68.2 dB (core_block deck, typical, run by
-ngspice directly). The bench's gate level has not been changed yet, so the core's sign-off fails on
-this row.
+ngspice directly). core_block now holds the gate 1.1 V below the input, out of the clamp's range,
+and reads 68.3, 66.1 and 66.5 dB on the extracted core (``signoff run signoff/eldrail_core.toml``).
+
+Restart on the extracted core
+-----------------------------
+
+A restart 10 us after a power-down let casc ride up with the output through Cc while the gate was
+held low, so the output cascode cut off just before start let go: 245.7 mV of restart overshoot and
+four power-good rises at slow (power_cycle, schematic). xstart_casc (4/2 um) now holds casc low for
+as long as start holds the gate, and xstart_pull was doubled to 2/4 um. On the schematic that gave
+27.6 mV and two rises at slow (power_cycle, ``--schematic``). On the extracted core the same circuit
+still gave 250.4 mV and three rises at slow, and three rises at typical and fast: start carries
+26 fF of wiring to vss besides the gates it drives, so the 0.2 pF start capacitor lifted it to
+0.95 V instead of 1.27 V on the restart, and casc reached 1.68 V (power_cycle, slow, signoff's deck
+rerun with start and casc saved). The start capacitor is now 14 um square (0.39 pF). On the
+extracted core the restart overshoot is 34.7, 51.4 and 64.4 mV, power-good rises twice, and casc
+peaks at 0.27, 0.46 and 0.53 V; the first power-up overshoots by 65.2, 58.5 and 65.9 mV (power and
+power_cycle, slow, typical and fast, ``signoff sim`` on the extracted core).
+
+Load margin at 2.1 V
+--------------------
+
+The gate clamp's sense device is a 1/0.5 um copy of the pass device, 1/3000 of its width. In
+dropout at 2.1 V the pass device is in triode and the copy is saturated, so the copy carries about
+1/1750 of the load current (1/1580 at slow) rather than 1/3000, and the clamp starts to act near
+24 mA at slow instead of the 60 mA that the width ratio suggests (device currents in the dc bench on
+the schematic). The load_margin bench now reads the load at which the output at 2.1 V falls 1%
+below its value at 20 mA, from the output alone so that it reads the same on the extracted core,
+and the own row load_margin holds it at 24 mA or more: 26.2, 30.6 and 34.3 mA (slow, typical and
+fast, extracted core). The sense device was not resized: a wider sense raises the limit and, with
+it, the gate's starting level on the power-up ramp, which had put the fast corner's overshoot
+above 90 mV.
+
+DC sweeps in signoff's hspice mode
+----------------------------------
+
+signoff starts ngspice with ``ngbehavior=hsa``. In that mode a dc sweep solves every point as a
+cold operating point (junction initialisation and gmin stepping) instead of continuing from the
+last point, so each point costs about 2 s on the extracted core and 0.4 s on the schematic. The dc
+bench swept 48 points and then 81 more for the clamp, 172 s a run on the extracted core, and runs
+30 samples at three corners. Raising itl1 and itl2 made each point slower (7 min for the bench at
+slow), and a tighter reltol without gmin stepping converged to a wrong point (the gate at 2.44 V
+at 2.1 V and 20 mA). The output moves monotonically with input and with load, so dc now solves
+six points (2.1, 2.85 and 3.6 V at 0.1 and 20 mA), and reads the same vout_min_v, vout_max_v,
+load_reg_uv_per_ma and line_reg_mv to the last digit as the 48-point grid (slow, extracted core,
+14.5 s). The load margin has its own bench at the three corners only, and the amplifier's offset
+and boost onsets, which run with 30 samples, a short dc bench (ea_dc) instead of ea_block.
+

@@ -191,5 +191,59 @@ and fast in that order) unless they say otherwise.
        near 0 V) that no bench tried.
      - margin
      - A bench that restarts 10 us after the fall. It showed 245.7 mV of restart overshoot and four
-       power-good rises at slow on the first circuit. See rows 22 and 23.
+       power-good rises at slow on the first circuit. See row 22.
      - ``power_cycle`` (restart_overshoot, restart_pgood_rises_twice, every corner)
+
+Review of the power-up changes
+------------------------------
+
+The start-up pull-downs, the gate clamp and the power_cycle bench were given to a fresh helper to
+review by reading. Its findings, each with the failing case it gave, are rows 22 to 25. The fix
+figures are from ``signoff sim`` on the extracted core, slow, typical and fast in that order, unless
+they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Restart at slow after the start-up pull-downs: power-good rose three times. On the restart
+       the charge left on the bias nodes weakens start, and casc rode up with the output through
+       Cc while the gate was held, cutting off the output cascode just before start let go.
+     - loses a row
+     - xstart_casc holds casc low while start holds the gate (27.6 mV and two rises at slow on the
+       schematic). On the extracted core start's wiring divided the kick, so the start capacitor
+       went from 0.2 to 0.39 pF: restart overshoot 34.7, 51.4 and 64.4 mV, two rises, casc peak
+       0.27, 0.46 and 0.53 V.
+     - ``power_cycle`` prints casc_restart_peak_v (restart_overshoot,
+       restart_pgood_rises_twice)
+   * - 23
+     - Clamp onset. The sense copy is saturated while the pass device is in triode at 2.1 V, so it
+       carries about 1/1750 of the load current, not 1/3000, and the clamp bites near 23 to 24 mA
+       at slow, close to the 20 mA maximum.
+     - margin
+     - No resize: a wider sense raised the power-up overshoot at fast above 90 mV. An own row
+       holds the load at which the output at 2.1 V falls 1% below its 20 mA value to 24 mA or
+       more: 26.2, 30.6 and 34.3 mA.
+     - ``load_margin`` (load_margin, every corner)
+   * - 24
+     - Comments that said a 1 ms ramp lifts start by nothing and that the clamp's limit is at
+       60 mA by a 1/3000 ratio.
+     - hygiene
+     - Comments give the 1.05 V that a 1 ms ramp lifts start to at slow and the clamp's real ratio
+       and onset.
+     - read in the netlists
+   * - 25
+     - The slew boost's dead zone rests on its thresholds carrying 0.95 of the boost tail, a 5%
+       current margin. Mismatch of a few percent could stop the boost from ever firing, or make it
+       fire near balance.
+     - margin
+     - No change. The onsets with 30 mismatch samples at typical sit between 56.5 and 160.0 mV
+       (source side) and 67.2 and 157.7 mV (sink side) as mean and 3 sigma, so the boost fires in
+       every sample and none near balance (ea_dc, ``--samples 30``).
+     - ``ea_dc`` (boost_up_onset, boost_down_onset, 30 samples)
