@@ -43,7 +43,7 @@ signoff: build
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: build
-	sweeps/crossings.sh
+	sweeps/crossings.sh; status=$$?; $(PYTHON) sweeps/crossings_table.py && exit $$status
 
 clean:
 	rm -rf build

@@ -13,18 +13,20 @@
 * slow enough that the comparator's delay adds well under 1 mV. At 5 mV/us the fall read 1 mV low
 .param slow_rate=2e3
 
-* supply levels
-.param vin_low={test == 0 ? 0 : test == 1 ? 1.8 : test == 2 ? vdd : vin_fall}
-.param vin_high={test == 0 ? vdd : vin_low}
+* supply levels; the corner's supply under its own name first, which signoff's reading of the deck
+* finds, where it does not look past the == of a condition
+.param vin_top={vdd}
+.param vin_low={test == 0 ? 0 : test == 1 ? 1.8 : test == 2 ? vin_top : vin_fall}
+.param vin_high={test == 0 ? vin_top : vin_low}
 
 * output corners
 * test 0 follows vin - 0.2 up to 1.8 V and back, test 1 falls from 1.8 to 1.5 V in 130 ns
 .param vout_start={test == 1 ? 1.8 : test == 2 ? 1.55 : test == 3 ? 1.8 : 0}
 .param vout_mid={test == 2 ? 1.69 : test == 3 ? 1.655 : 1.8}
 .param vout_end={test == 1 ? 1.5 : test == 2 ? 1.765 : test == 3 ? 1.585 : 0}
-.param t_up={test == 0 ? ramp*2/vdd : test == 1 ? 2u : 1u}
-.param t_down={test == 0 ? ramp + hold + ramp*(vdd - 2)/vdd : test == 1 ? 2.5u : 2u}
-.param t_low={test == 0 ? ramp + hold + ramp*(vdd - 0.2)/vdd : test == 1 ? 2.63u : 2u + abs(vout_end - vout_mid)/slow_rate}
+.param t_up={test == 0 ? ramp*2/vin_top : test == 1 ? 2u : 1u}
+.param t_down={test == 0 ? ramp + hold + ramp*(vin_top - 2)/vin_top : test == 1 ? 2.5u : 2u}
+.param t_low={test == 0 ? ramp + hold + ramp*(vin_top - 0.2)/vin_top : test == 1 ? 2.63u : 2u + abs(vout_end - vout_mid)/slow_rate}
 
 * input capacitance of the error amplifier, measured on its inputs at 3.3 V
 .param ea_input=1.5p

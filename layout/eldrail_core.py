@@ -66,7 +66,7 @@ RESISTORS = {
     "xrdeg": (10.8, 1),
     "xrs": (24.8, 10),
     "xrz": (27.5, 36),
-    "xbias_pcascode_res": (31, 2),
+    "xbias_pcascode_res": (24, 2),
 }
 
 # cap_mim_m3_1 units are square, and the schematic gives their side and count (m)

@@ -11,14 +11,16 @@ xbias_fold_sink bias_pcascode ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 a
 
 * folding-source chain
 * copies of a folding source and its cascode at one ninth of the current, so the copy's drain
-* voltage is the folding sources' own. The resistor drops 0.17 to 0.2 V between the two gates,
-* which leaves 0.21 to 0.23 V across the folding sources, about 0.1 V above their saturation voltage
+* voltage is the folding sources' own. The resistor's drop between the two gates splits the 0.35 V
+* at the top of the swing between the folding sources and the output cascode. Its length balances
+* that split between ff with low and with high resistors at 85 C and 3.6 V: the gain at the top is
+* 50.7 and 50.9 dB at l = 48 against 51.1 and 47.0 dB at l = 62 (ea_block)
 xbias_fold_diode fold_copy bias_fold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=28.7 l=2 ad=8.323 as=8.323 pd=57.98 ps=57.98
 xbias_pcascode_copy bias_fold bias_pcascode fold_copy vin sky130_fd_pr__pfet_g5v0d10v5 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
-xbias_pcascode_res bias_fold bias_pcascode vss sky130_fd_pr__res_high_po w=0.35 l=62
+xbias_pcascode_res bias_fold bias_pcascode vss sky130_fd_pr__res_high_po w=0.35 l=48
 
 * start-up pull-down
-* the ramp lifts start through 0.2 pF. Until the nmos cascode bias is up, xstart_pull turns the
+* the ramp lifts start through 0.39 pF. Until the nmos cascode bias is up, xstart_pull turns the
 * folding sources and every bias that hangs on them on, and xstart_gate keeps the pass device on,
 * because the amplifier can only source until then. Start is released by the nmos cascode bias
 * rather than by ib, because that bias comes last. A 1 ms ramp still lifts start to about 1.05 V
