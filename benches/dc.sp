@@ -11,9 +11,10 @@ xdut vin vout vref pgood 0 eldrail
 iload vout 0 dc 100u
 
 * signoff runs ngspice in its hspice mode, where a dc sweep solves every point from scratch with
-* gmin stepping (about 1.3 s a point on the extracted core), so the grid is as coarse as the rows
-* allow: the output moves monotonically with input and with load, so its extremes lie at the edges
-* of the range. Larger iteration limits only made each point slower there
+* gmin stepping (about 2 s a point on the extracted core), so the grid is coarse: both loads at
+* both ends and the middle of the input range. The 48-point grid that it replaced read the same
+* extremes and regulation figures (slow, extracted core). Larger iteration limits only made each
+* point slower
 
 .control
 set num_threads=1

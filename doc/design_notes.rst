@@ -544,3 +544,27 @@ load_reg_uv_per_ma and line_reg_mv to the last digit as the 48-point grid (slow,
 14.5 s). The load margin has its own bench at the three corners only, and the amplifier's offset
 and boost onsets, which run with 30 samples, a short dc bench (ea_dc) instead of ea_block.
 
+
+Gain at the top of the swing with high resistors
+------------------------------------------------
+
+At the crossing of ff, 85 C and 3.6 V with high resistors and capacitors the amplifier's gain at
+out = vin - 0.35 V was 46.96 dB against 50 (ea_block, ``make crossings``). The resistor in the
+folding-source chain sets the pmos cascode gate below the folding sources' gate, and so splits the
+0.35 V at the top of the swing between the folding sources and the output cascode. A high resistor
+gives the folding sources more and leaves the output cascode out of saturation. Shortening it
+trades one side of the split for the other. Gain at the top of the swing (ea_block decks of those
+runs with the length changed, run by ngspice):
+
+======  =============================  ======================  ===============
+length  ff, 3.6 V, 85 C, high R and C  fast (ff, low R and C)  typical, slow
+======  =============================  ======================  ===============
+62 um   46.96 dB                       51.10 dB                56.24, 60.97 dB
+48 um   50.94 dB                       50.65 dB                55.61, 60.21 dB
+42 um   51.19 dB                       49.78 dB                54.57, 59.18 dB
+======  =============================  ======================  ===============
+
+The resistor is now 48 um. The crossing stays a row: ``make crossings`` runs ea_gain_top there
+through ``sweeps/crossings.toml``, which includes every row of ``signoff/eldrail.toml``. The margin
+is 0.65 dB at fast and 0.94 dB at the crossing. The dc gain at out = 1.0 V fell by 0.8 to 1.4 dB
+and stays above 62.7 dB at every crossing.
