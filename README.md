@@ -16,25 +16,28 @@ schematic only, and the real-number model and the datasheet follow (see `signoff
 ```
  vin ──┬───────────────┬─────────────────────────────────┬──────────────┐
        │               │                                 │ source       │
-  eldrail_bias    ┌────┴──────── eldrail_core ───────────┴─┐     eldrail_pgood ── pgood
-  beta multiplier │ eldrail_ea ── out ─────────┬── gate ────┼──▶ eldrail_pass     ▲ ▲
-  + start-up ─ib─▶│  casc ── Cc ── vout   C1 ──┘  Cm ── vout│       │ drain      │ │
-                  │ eldrail_fvf ── x (M5, M24, servo)       │       ├── vout     │ │
- vref ── 10k ────▶│                                         │       └── eldrail_cout (100 pF)
- (bench)          └──── fb ▲ ───────────────────────────────┘                    │ │
+  eldrail_bias    ╔════╧═══ eldrail_core (drawn) ════════╧═╗     eldrail_pgood ── pgood
+  beta multiplier ║ eldrail_ea ── out ─────────┬── gate ════╬══▶ eldrail_pass     ▲ ▲
+  + start-up ─ib─▶║  casc ── Cc ── vout   C1 ──┘  Cm ── vout║       │ drain      │ │
+                  ║ eldrail_fvf ── x (M5, M24, servo)       ║       ├── vout     │ │
+ vref ── 10k ────▶║ gate clamp, start-up pull-downs         ║       └── eldrail_cout (100 pF)
+ (bench)          ╚════ fb ▲ ═══════════════════════════════╝                    │ │
                            └── eldrail_divider ◀── vout (Cff to fb)              │ │
                                pg_rise ──────────────────────────────────────────┘ │
                                pg_fall ────────────────────────────────────────────┘
 ```
 
+The double frame is the drawn and extracted core (`layout/eldrail_core.py`). Every other block is
+a schematic, joined by wire loads estimated in `spice/eldrail.spice`.
+
 | block | file | ports | contents |
 |---|---|---|---|
 | eldrail | `spice/eldrail.spice` | vin vout vref pgood vss | top level with wire-load estimates; `eldrail_open` brings out the pass drain for the loop break |
 | eldrail_bias | `spice/eldrail_bias.spice` | vin vss ib_ea ib_fvf ib_pg | beta multiplier on res_high_po with start-up, 2, 1 and 1 uA out |
-| eldrail_core | `spice/eldrail_core.spice` | vin vss vref fb vout gate ib_ea ib_fvf | amplifier, FVF stage, C1 (1.5 pF), Cc (5 pF), Cm (1 pF) and the gate clamp |
-| eldrail_ea | `spice/eldrail_ea.spice` | vin vss inp inm out casc ib | nmos-input folded cascode with a slew-boost pair |
+| eldrail_core | `spice/eldrail_core.spice` | vin vss vref fb vout gate ib_ea ib_fvf | amplifier, FVF stage, C1 (1.5 pF), Cc (5 pF), Cm (1 pF) and the gate clamp; drawn |
+| eldrail_ea | `spice/eldrail_ea.spice` | vin vss inp inm out casc ib | nmos-input folded cascode with a slew-boost pair and start-up pull-downs |
 | eldrail_fvf | `spice/eldrail_fvf.spice` | vout vss x ib | M5 with a replica gate held to vss, M24 and the x servo |
-| eldrail_pass | `spice/eldrail_pass.spice` | vin gate vout | 3000/0.5 um pfet with estimated straps |
+| eldrail_pass | `spice/eldrail_pass.spice` | vin gate vout vss | 3000/0.5 um pfet with estimated straps and their capacitance to vss |
 | eldrail_divider | `spice/eldrail_divider.spice` | vout vss fb pg_rise pg_fall | 108 res_high_po units, 3 pF feedforward to fb |
 | eldrail_pgood | `spice/eldrail_pgood.spice` | vin vss vref pg_rise pg_fall ib pgood | comparator with tap-selected hysteresis, push-pull output |
 | eldrail_cout | `spice/eldrail_cout.spice` | vout vss | 100 pF of cap_mim_m3_1 |
@@ -175,6 +178,8 @@ The project needs:
   line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in
   `signoff/pending`.
 - ngspice 45 and the SKY130 PDK under `$PDK_ROOT` (sky130A).
+- Magic, whose sky130 device generators write the core's unit devices, and the KLayout Python
+  module (`$PYTHON_EXE`) for the layout script and its picture.
 - GNU Make, and Python 3 with pytest for the measurement tests.
 
 ## Running
@@ -183,13 +188,16 @@ The main job powers up the whole regulator and steps its load, at typical, and p
 
     make main
 
-The tests check the measurement code in `benches/measure/` against signals with known answers:
+The tests check the measurement code in `benches/measure/` and the crossings table against inputs
+with known answers:
 
     make test
 
-`make signoff` runs the whole sign-off (about 7 minutes on 8 cores), and `.ci/run` does what CI
-does: it installs what is missing, validates the configuration, runs `signoff run` on each configuration,
-prints `signoff/pending` and runs the tests.
+`make layout` draws the core into `build/gds/` and `make picture` renders its picture. `make
+signoff` runs the sign-off of the regulator, and `.ci/run` does what CI does: it installs what is
+missing, builds the layout, runs `signoff run` on each configuration, prints `signoff/pending` and
+runs the tests. `make crossings` runs each block's shortest bench at the crossings of the ranges
+outside CI and writes `doc/crossings.rst`.
 
 ## Layout of the repository
 
@@ -198,6 +206,7 @@ prints `signoff/pending` and runs the tests.
 | `spice/` | one subcircuit a block |
 | `layout/` | the core's layout script and its renderer |
 | `benches/` | ngspice testbenches; `benches/measure/` holds the shared measurement code |
-| `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
-| `tests/` | pytest tests of the measurement code, with their decks in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | error budget, design review and design notes |
+| `signoff/` | the sign-off configurations of the regulator and the core, the locked limits and corners, and the pending list |
+| `sweeps/` | the crossings configuration, its script and the generator of `doc/crossings.rst` |
+| `tests/` | pytest tests of the measurement code and the crossings table, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | error budget, design review, design notes, the crossings record and the core's picture |
