@@ -568,3 +568,38 @@ The resistor is now 48 um. The crossing stays a row: ``make crossings`` runs ea_
 through ``sweeps/crossings.toml``, which includes every row of ``signoff/eldrail.toml``. The margin
 is 0.65 dB at fast and 0.94 dB at the crossing. The dc gain at out = 1.0 V fell by 0.8 to 1.4 dB
 and stays above 62.7 dB at every crossing.
+
+Falling threshold spread with the extracted core
+------------------------------------------------
+
+The first full sign-off with the extracted core missed the locked row pgood_fall_threshold at fast:
+1.5944 V as mean - 3 sigma of 30 samples (mean 1.6191 V, sigma 8.2 mV), against 1.595 V. At typical
+and slow the sigma was 7.1 mV (power, ``signoff run``). The same comparator and divider alone gave
+5.4 mV on the slow static fall and 5.5 mV on their own ramp (pgood_block, fast, 30 samples), with
+different draws. The spread did not come from the rest of the circuit: with an ideal 1 uA for the
+comparator's bias the typical sigma was 6.8 mV, and with an ideal 1.2 V for its reference 9.0 mV
+(power decks of the 30 typical samples edited and run by ngspice). Each attempt below was run on
+the power bench with 30 samples (fall as mean - 3 sigma, rise as mean + 3 sigma) and on one
+nominal run; the rise reading on the ramp climbs with the comparator's delay, and the locked
+pgood_rise_threshold holds the nominal reading to 1.755 V.
+
+==========================================================  ===========================  ==========================
+comparator                                                  fall, mean - 3 sigma          nominal rise
+==========================================================  ===========================  ==========================
+24 um2 pair, 2 um2 load units, 5 uA tails (as drawn first)  1.5944 fast, 1.5974 typical  1.7398 fast, 1.7422 slow
+32 um2 pair, 8 um2 load units                               1.5973 fast, 1.5916 typical  1.7503 fast, 1.7525 slow
+the same with 7 uA tails                                    1.5950 fast                  1.7362 fast, 1.7489 slow
+larger clamp (2 um2) and second stage (5 um2) only          1.6009 fast, but mean + 3    1.7504 fast
+                                                            sigma 1.6480 over 1.645
+pair, load units, clamp and second stage larger             1.6017 fast, 1.6049 typical  1.7554 fast, 1.7585
+                                                                                         typical, over 1.755
+all of the above with 7 uA tails (kept)                     1.6013 fast, 1.6024 typical  1.7503 fast, 1.7499
+                                                                                         typical, 1.7535 slow
+==========================================================  ===========================  ==========================
+
+The first stage's gain is only about 9, so the second stage's mismatch reaches the threshold
+almost undivided, and the pair and the load alone did not narrow the spread at typical. The kept
+comparator meets both locked threshold rows, with 1.5 mV to spare on the nominal rise at slow. It is
+slower: the fall delay is 32.0 ns at typical and 30.5 ns at slow (pgood_block) against 23.5 and
+22.7 ns, and it draws 9.7 uA against 8.1 uA (ground current 107.3 uA at typical, iq). The own rows
+pgood_fall_delay and pgood_rise_threshold_mismatch stay open.

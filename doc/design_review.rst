@@ -178,7 +178,10 @@ and fast in that order) unless they say otherwise.
        regeneration capacitor. The static rise and fall are 1.7226, 1.7282, 1.7221 V and 1.6240,
        1.6246, 1.6230 V (pgood_block). The fall delay came down from 39 to 47 ns to 22.7 to 25.2 ns,
        not under 10 ns, and the 30-sample rise on the ramp reads above 1.755 V at typical and fast.
-       Both rows stay open after three recorded attempts each (``doc/design_notes.rst``).
+       Both rows stay open after three recorded attempts each (``doc/design_notes.rst``). With the
+       extracted core that comparator's falling threshold spread under pgood_fall_threshold at
+       fast, so its pair, load units and second stage were enlarged again and its tails raised to
+       7 uA; the fall delay is now 30.5 to 33.8 ns (results run of the README).
      - ``pgood_block`` (pgood_rise_static, pgood_fall_static, pgood_fall_delay), ``power`` with
        30 samples (pgood_rise_threshold_mismatch)
    * - 20
@@ -243,7 +246,7 @@ they say otherwise.
        current margin. Mismatch of a few percent could stop the boost from ever firing, or make it
        fire near balance.
      - margin
-     - No change. The onsets with 30 mismatch samples at typical sit between 56.5 and 160.0 mV
-       (source side) and 67.2 and 157.7 mV (sink side) as mean and 3 sigma, so the boost fires in
-       every sample and none near balance (ea_dc, ``--samples 30``).
+     - No change. The onsets with 30 mismatch samples at typical sit between 55.4 and 160.1 mV
+       (source side) and 66.5 and 157.4 mV (sink side) as mean and 3 sigma, so the boost fires in
+       every sample and none near balance (ea_dc in the results run of the README).
      - ``ea_dc`` (boost_up_onset, boost_down_onset, 30 samples)

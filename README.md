@@ -44,129 +44,128 @@ a schematic, joined by wire loads estimated in `spice/eldrail.spice`.
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet), in the results run: `.ci/run` on a
-clean clone, which ran `signoff run signoff/eldrail.toml` on 2026-12-20 in 7 min 34 s of wall time
-on 8 cores (57.7 CPU-minutes). The corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C)
-and fast (ff, 3.6 V, 85 C, low R and C); a row's `at` overrides the supply. Rows with mismatch use
-30 fixed-seed samples and give mean and 3 sigma.
+All figures are from the results run: `.ci/run` on a clean clone of commit bd3421c with an empty
+HOME, on 2026-12-21, which ran `signoff run` on `signoff/eldrail.toml` and `signoff/eldrail_core.toml`
+and the tests in 11 min 23 s of wall time on 8 cores (76.0 CPU-minutes, user and system, for the
+whole of `.ci/run`). It ended in SIGNOFF OPEN for the regulator and SIGNOFF PASS for the core. The
+corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C) and fast (ff, 3.6 V,
+85 C, low R and C); a row's `at` overrides the supply. Rows with mismatch use 30 fixed-seed samples
+and give mean and 3 sigma.
 
-| row | limit | worst | at | status |
-|---|---|---|---|---|
-| vout_low | 1.764 to 1.836 V | 1.793 V | slow, mean - 3 sigma | met |
-| vout_high | 1.764 to 1.836 V | 1.8134 V | fast, mean + 3 sigma | met |
-| phase_margin_light | 45 deg or more | 53.5 deg | typical | met |
-| phase_margin_heavy | 45 deg or more | 69.3 deg | typical | met |
-| gain_margin_light | 10 dB or more | 50.6 dB | typical | met |
-| gain_margin_heavy | 10 dB or more | 47.5 dB | slow | met |
-| load_step_undershoot | 200 mV or less | 143.3 mV | fast | met |
-| load_step_overshoot | 200 mV or less | 136.1 mV | fast | met |
-| load_step_settling_up | 3 us or less | 1.13 us | slow | met |
-| load_step_settling_down | 3 us or less | 1.33 us | slow | met |
-| output_noise | 80 uVrms or less | 37.5 uVrms | fast | met (stretch 45 uVrms met) |
-| psrr_dc | 50 dB or more | 67.4 dB | slow, 2.4 V | met |
-| psrr_100k | 26 dB or more | 27.0 dB | slow, 2.4 V | met |
-| powerup_settling | 50 us or less | 10.0 us | slow | met |
-| powerup_overshoot | 90 mV or less | 120.3 mV | fast | **open** |
-| pgood_rises_once | exactly 1 | 2 | slow | **open** |
-| pgood_rise_threshold | 1.70 to 1.755 V | 1.697 V | slow | **open** |
-| pgood_fall_threshold | 1.595 to 1.645 V | 1.607 V | fast, mean - 3 sigma | met |
-| ground_current | 120 uA or less | 107.7 uA | typical | met |
-| regulates_typical | 1.764 to 1.836 V | 1.8005 V | typical | met |
-| regulates | 1.764 to 1.836 V | 1.8007 V | fast | met |
-| bias_startup | 10 us or less | 1.09 us | slow, 1 us ramp | met |
-| model_undershoot_agreement | 20 mV or less | not measured | | **open**, no model yet |
-| load_regulation (stretch) | 50 uV/mA or less | 214 uV/mA | fast | missed, gates nothing |
-| servo_phase_margin | 45 deg or more | 108.2 deg | typical | met |
-| load_step_rebound_up | 200 mV or less | 0 mV | every corner | met |
-| load_step_rebound_down | 200 mV or less | 0.4 mV | fast | met |
-| startup_step_up | 200 mV or less | 143.5 mV | fast | met |
-| startup_step_down | 200 mV or less | 134.6 mV | fast | met |
-| pgood_fall_delay | 10 ns or less | 46.8 ns | fast | **open** |
-| ea_gain | 60 dB or more | 71.6 dB | slow | met |
-| ea_noise | 35 uVrms or less | 26.5 uVrms | fast | met |
-| ea_offset | -9 to 9 mV | 5.6 mV | typical, 3 sigma | met |
-| ea_source | 20 uA or more | 7.2 uA | fast | **open** |
-| ea_sink | 20 uA or more | 7.2 uA | fast | **open** |
+The source column says what was simulated. "Extracted core" is the whole regulator with
+`eldrail_core` extracted from `layout/eldrail_core.py` (capacitance only) and every other block a
+schematic, with the wire loads between blocks estimated in `spice/eldrail.spice`. signoff's own
+table calls these rows "on the schematic", because the other blocks have no layout; the netlist of
+each such run (`cells.spice` in its run folder) holds Magic's extraction of the core. "Schematic,
+block alone" is a bench of one block: the amplifier (ea_block, ea_dc), the divider with the
+comparator (pgood_block) or the bias (bias_start).
 
-The last eleven rows are the project's own: the x servo's margin, the rebound of either sign after
-each load edge, load steps 50 us after power-up, the comparator's delay, and the amplifier alone
-(`benches/ea_block.sp`). One slow-corner power
-run (`signoff sim signoff/eldrail.toml power --corner slow --samples 0`) takes 6.8 s of wall time.
+| row | limit | worst | at | source | status |
+|---|---|---|---|---|---|
+| vout_low | 1.764 to 1.836 V | 1.7881 V | slow, mean ± 3 sigma of 30 samples | extracted core | met |
+| vout_high | 1.764 to 1.836 V | 1.8127 V | fast, mean ± 3 sigma of 30 samples | extracted core | met |
+| load_regulation (stretch) | 50 uV/mA or less | 26.383 uV/mA | fast | extracted core | met |
+| phase_margin_light | 45 deg or more | 47.176 deg | typical | extracted core | met |
+| phase_margin_heavy | 45 deg or more | 62.876 deg | fast | extracted core | met |
+| gain_margin_light | 10 dB or more | 50.412 dB | fast | extracted core | met |
+| gain_margin_heavy | 10 dB or more | 45.967 dB | typical | extracted core | met |
+| load_step_undershoot | 200 mV or less | 114.31 mV | fast | extracted core | met |
+| load_step_overshoot | 200 mV or less | 110.69 mV | fast | extracted core | met |
+| load_step_settling_up | 3 us or less | 1.0484 us | slow | extracted core | met |
+| load_step_settling_down | 3 us or less | 1.2345 us | slow | extracted core | met |
+| output_noise | 80 uVrms or less | 30.396 uVrms | fast | extracted core | met |
+| output_noise_stretch (stretch) | 45 uVrms or less | 30.396 uVrms | fast | extracted core | met |
+| psrr_dc | 50 dB or more | 60.214 dB | slow vdd=2.4 | extracted core | met |
+| psrr_100k | 26 dB or more | 29.874 dB | slow vdd=2.4 | extracted core | met |
+| powerup_settling | 50 us or less | 6.7468 us | typical vdd=3.3 | extracted core | met |
+| powerup_overshoot | 90 mV or less | 67.271 mV | fast vdd=3.3 | extracted core | met |
+| pgood_rises_once | exactly 1 | 1 | typical vdd=3.3 | extracted core | met |
+| pgood_rise_threshold | 1.7 to 1.755 V | 1.7535 V | slow vdd=3.3 | extracted core | met |
+| pgood_fall_threshold | 1.595 to 1.645 V | 1.6006 V | slow vdd=3.3, mean ± 3 sigma of 30 samples | extracted core | met |
+| ground_current | 120 uA or less | 107.34 uA | typical vdd=3.3 | extracted core | met |
+| regulates_typical | 1.764 to 1.836 V | 1.801 V | typical | extracted core | met |
+| regulates | 1.764 to 1.836 V | 1.8012 V | fast | extracted core | met |
+| bias_startup | 10 us or less | 1.085 us | slow ramp_us=1 | schematic, block alone | met |
+| model_undershoot_agreement | 20 mV or less | not measured |  | model | **open**, no model yet |
+| load_margin | 24 mA or more | 26.15 mA | slow | extracted core | met |
+| servo_phase_margin | 45 deg or more | 103.78 deg | typical | extracted core | met |
+| load_step_rebound_up | 200 mV or less | 0 mV | typical | extracted core | met |
+| load_step_rebound_down | 200 mV or less | 7.912 mV | fast | extracted core | met |
+| startup_step_up | 200 mV or less | 112.8 mV | fast | extracted core | met |
+| startup_step_down | 200 mV or less | 109.31 mV | fast | extracted core | met |
+| restart_overshoot | 90 mV or less | 65.75 mV | fast vdd=3.3 | extracted core | met |
+| restart_pgood_rises_twice | exactly 2 | 2 | typical vdd=3.3 | extracted core | met |
+| pgood_fall_delay | 10 ns or less | 33.831 ns | fast | schematic, block alone | **open** |
+| pgood_rise_static | 1.7 to 1.755 V | 1.7337 V | slow | schematic, block alone | met |
+| pgood_fall_static | 1.595 to 1.645 V | 1.6265 V | slow | schematic, block alone | met |
+| pgood_rise_threshold_mismatch | 1.7 to 1.755 V | 1.7676 V | typical vdd=3.3, mean ± 3 sigma of 30 samples | extracted core | **open** |
+| ea_gain | 60 dB or more | 65.242 dB | slow | schematic, block alone | met |
+| ea_gain_top | 50 dB or more | 50.652 dB | fast | schematic, block alone | met |
+| ea_gain_bottom | 50 dB or more | 51.718 dB | fast | schematic, block alone | met |
+| ea_noise | 35 uVrms or less | 20.788 uVrms | fast | schematic, block alone | met |
+| ea_offset | -9 to 9 mV | 8.3526 mV | typical, mean ± 3 sigma of 30 samples | schematic, block alone | met |
+| boost_up_onset | 50 to 250 mV | 55.377 mV | typical, mean ± 3 sigma of 30 samples | schematic, block alone | met |
+| boost_down_onset | 50 to 250 mV | 66.548 mV | typical, mean ± 3 sigma of 30 samples | schematic, block alone | met |
+| ea_source | 20 uA or more | 9.7111 uA | fast | schematic, block alone | **open** |
+| ea_sink | 20 uA or more | 9.6664 uA | fast | schematic, block alone | **open** |
 
-The error budget is in `doc/error_budget.rst`, the review of the plan in `doc/design_review.rst`,
-and each failure met so far, with its cause and fix, in `doc/design_notes.rst`.
+The last 21 rows are the project's own: the load margin at 2.1 V, the x servo's margin, the
+rebound of either sign after each load edge, load steps 50 us after power-up, the restart, the
+comparator's delay and static thresholds and the 30-sample rise, and the amplifier alone. The
+open rows are listed in `signoff/pending` with their attempts in `doc/design_notes.rst`. One
+slow-corner power run (`signoff sim signoff/eldrail.toml power --corner slow --samples 0`, the core
+extracted on the way) takes about 50 s of wall time.
+
+`make crossings` ran each block's shortest bench at the six crossings of the ranges (ff at 85 C and
+2.1 V, ss at -40 C and 3.6 V, ss with low and ff with high resistors and capacitors, sf and fs at
+27 C and 2.1 V) on the extracted core. Every figure is in `doc/crossings.rst`; the rows missed
+there are ea_source, ea_sink and pgood_fall_delay, which are open at the sign-off corners too.
+
+The error budget is in `doc/error_budget.rst`, the reviews in `doc/design_review.rst`, and each
+failure met so far, with its cause and fix, in `doc/design_notes.rst`.
 
 ## Drawn core
 
-`layout/eldrail_core.py` draws `eldrail_core` into `build/gds/eldrail_core.gds` (`make layout`).
-Magic's own sky130 generators write one unit device of each size, and the script places the
-fingers in rows. The table at the top of the script holds each transistor's finger width, length
-and finger count. The input pair is common centroid, the mirrors, the folding sources, M5 with M6
-and M24 with MB and M6B are interdigitated, and every matched group has a dummy at each end.
+`layout/eldrail_core.py` draws `eldrail_core` into `build/gds/eldrail_core.gds` (`make layout`, which
+`make build` and `.ci/run` run first). Magic's own sky130 generators write one unit device of each
+size, and the script places the fingers in rows. The table at the top of the script holds each
+transistor's finger width, length and finger count, and the script stops if it differs from the
+schematic. The input pair is common centroid, the mirrors, the folding sources, M5 with M6 and M24
+with MB and M6B are interdigitated, and every matched group has a dummy at each end.
 
 C1 and Cm are placed at the end of the pmos cascode row, beside the amplifier's output branch,
 with M5 next to C1 and M24, rs and rz in the row below. Cc is placed at the end of the nmos mirror
-row. The gate, x and the servo node h are drawn as their own wires. The gate runs on met4 across
-the drains of the output cascodes, the boost source and sink, the clamp source and the start-up
-pull-down into the plates of Cm and C1, with a spur to the gate of the clamp's sense device. x runs
-from C1's top plate to the M5 and M24 drains and rs, and h runs on met3 along the foot of the M24
-row to rs and rz. Every other net has a met2 stub from each terminal and one met3 track a net above
-each row. Every port, and every net that leaves its row, also has a met4 trunk at the left edge,
-where the port is labelled.
+row, and the start-up pull-downs with their capacitor at the end of the nmos cascode row. The gate,
+x and the servo node h are drawn as their own wires. The gate runs on met4 across the drains of the
+output cascodes, the boost source and sink, the clamp source and the start-up pull-down into the
+plates of Cm and C1, with a spur to the gate of the clamp's sense device. x runs from C1's top plate
+to the M5 and M24 drains and rs, and h runs on met3 along the foot of the M24 row to rs and rz.
+Every other net has a met2 stub from each terminal and one met3 track a net above each row. Every
+port, and every net that leaves its row, also has a met4 trunk at the left edge, where the port is
+labelled.
 
 ![eldrail_core](doc/eldrail_core_layout.png)
 
 `signoff run signoff/eldrail_core.toml` checks the drawing (KLayout's and Magic's DRC, LVS,
-extraction with capacitance only, the planted LVS fault) and runs `benches/core_block.sp` on the
-extracted core. The figures below come from one such run, `signoff run signoff/eldrail_core.toml
--j 2`, which took 89 s of wall time and ended in SIGNOFF FAIL. DRC in both decks, LVS, extraction
-and the planted fault passed, and core_gain failed. The bench holds the gate at 1.0 V, where the gate
-clamp conducts at the typical and fast supplies, and the schematic gives the same figures
-(`signoff sim signoff/eldrail_core.toml core_block --schematic`). The cause is described in
-`doc/design_notes.rst`.
+extraction with capacitance only, the planted layout fault `tests/faults/input_gate_via.patch`,
+which LVS catches) and runs `benches/core_block.sp` on the extracted core. In the results run it
+passed every check. core_gain, the dc gain from fb to the gate with vout held and the gate 1.1 V
+below the input, is 64.4 dB at its worst (fast) against 60 dB.
 
-| figure | typical | slow | fast |
-|---|---|---|---|
-| core_gain, dc gain from fb to the gate (60 dB or more), extracted core | -94.71 dB | 66.13 dB | -92.26 dB |
-| the same on the schematic | -94.69 dB | 66.17 dB | -92.23 dB |
-
-The core is 152,837 um2 with 5,309 fF of extracted wiring capacitance (the same run). From
-`signoff extract signoff/eldrail_core.toml`, the nets that the loop is most sensitive to carry the
-following wiring capacitance.
+The core is 153,854 um2 with 5,324 fF of extracted wiring capacitance. The nets that the loop is
+most sensitive to carry the following wiring capacitance (the extracted netlist of `signoff run
+signoff/eldrail_core.toml` on commit bd3421c's layout, summed by net).
 
 | net | in all | to vss |
 |---|---|---|
 | gate | 316 fF | 86 fF |
 | x | 40 fF | 16 fF |
 | h | 28 fF | 22 fF |
-| casc | 388 fF | 159 fF |
+| casc | 396 fF | 161 fF |
 | nmos mirror gate (mirror) | 570 fF | 158 fF |
-| start | 33 fF | 22 fF |
+| start | 43 fF | 28 fF |
 
 The wiring and the failures met while drawing it are described in `doc/design_notes.rst`.
-
-The extracted core is simulated in the regulator's benches through its layout key in
-`signoff/eldrail.toml`. Each figure below is from one `signoff sim signoff/eldrail.toml BENCH
---corner CORNER --samples 0` on the extracted core, beside the same command with `--schematic`.
-The power figures of the extracted core come from signoff's power deck run by ngspice directly,
-because `benches/power.sp` probes a node by its hierarchical name, which the flat extracted netlist
-does not have (see `doc/design_notes.rst`).
-
-| row | bench, corner | schematic | extracted core |
-|---|---|---|---|
-| phase_margin_light | stability, typical | 47.9 deg | 46.9 deg |
-| phase_margin_light | stability, slow | 47.7 deg | 46.9 deg |
-| phase_margin_light | stability, fast | 48.1 deg | 47.4 deg |
-| phase_margin_heavy | stability, typical | 61.5 deg | 63.8 deg |
-| gain_margin_light | stability, typical | 50.9 dB | 50.9 dB |
-| servo_phase_margin | stability, typical | 107.0 deg | 103.7 deg |
-| psrr_100k | psrr, slow | 29.96 dB | 29.91 dB |
-| load_step_undershoot | load_step, fast | 105.3 mV | 114.1 mV |
-| load_step_overshoot | load_step, fast | 105.2 mV | 110.3 mV |
-| powerup_overshoot | power, slow | 56.4 mV | 68.0 mV |
-| pgood_rise_threshold | power, slow | 1.7336 V | 1.7305 V |
-| powerup_settling | power, slow | 6.73 us | 6.70 us |
-
 `make picture` renders the picture above from the GDS.
 
 ## Tools
