@@ -24,11 +24,10 @@ rkeep_pcascode_flat xdut.xloop.xcore.xea_bias_pcascode 0 1e15
 set num_threads=1
 save v(vout) v(pgood) v(xdut.xloop.gate) v(vin) v(xdut.xloop.vin_core) v(xdut.xloop.xcore.xea.bias_fold) v(xdut.xloop.xcore.xea_bias_fold) v(xdut.xloop.xcore.xea.bias_pcascode)
 save v(xdut.xloop.xcore.xea_bias_pcascode)
-* steps of at most 50 ns, as the bench runs with 30 mismatch samples at three corners. Against
-* 20 ns it read the overshoot and the power-good thresholds within 1 mV (extracted core, slow and
-* fast) in about 60% of the time. At 100 ns trapezoidal ringing put a one-point spike on
-* power-good during a power-down, and gear integration moved the fall threshold by 11 mV
-tran 20n 80u 0 50n
+* steps of at most 20 ns. At 50 ns the power-good rise read up to 5.1 mV high (1.7572 against
+* 1.7521 V at the sf crossing) and trapezoidal ringing put a two-point spike on power-good during
+* the power-down; at 100 ns more so, and gear integration moved the fall threshold by 11 mV
+tran 20n 80u 0 20n
 
 * power-up settling and overshoot, against the output at the end of the hold
 meas tran vout_final find v(vout) at=59u

@@ -576,30 +576,47 @@ The first full sign-off with the extracted core missed the locked row pgood_fall
 1.5944 V as mean - 3 sigma of 30 samples (mean 1.6191 V, sigma 8.2 mV), against 1.595 V. At typical
 and slow the sigma was 7.1 mV (power, ``signoff run``). The same comparator and divider alone gave
 5.4 mV on the slow static fall and 5.5 mV on their own ramp (pgood_block, fast, 30 samples), with
-different draws. The spread did not come from the rest of the circuit: with an ideal 1 uA for the
-comparator's bias the typical sigma was 6.8 mV, and with an ideal 1.2 V for its reference 9.0 mV
-(power decks of the 30 typical samples edited and run by ngspice). Each attempt below was run on
-the power bench with 30 samples (fall as mean - 3 sigma, rise as mean + 3 sigma) and on one
-nominal run; the rise reading on the ramp climbs with the comparator's delay, and the locked
-pgood_rise_threshold holds the nominal reading to 1.755 V.
+different draws. With an ideal 1 uA for the comparator's bias the typical sigma was 6.8 mV, and
+with an ideal 1.2 V for its reference 9.0 mV (power decks of the 30 typical samples edited and run
+by ngspice), so neither the bias nor the shared reference explains the spread. Each attempt below
+was run on the power bench with 30 samples (fall as mean - 3 sigma) and on one nominal run, whose
+rise reading the locked pgood_rise_threshold holds to 1.755 V; that reading climbs with the
+comparator's delay. All but the last line ran the bench at 50 ns steps (see the next note).
 
-==========================================================  ===========================  ==========================
-comparator                                                  fall, mean - 3 sigma          nominal rise
-==========================================================  ===========================  ==========================
-24 um2 pair, 2 um2 load units, 5 uA tails (as drawn first)  1.5944 fast, 1.5974 typical  1.7398 fast, 1.7422 slow
-32 um2 pair, 8 um2 load units                               1.5973 fast, 1.5916 typical  1.7503 fast, 1.7525 slow
-the same with 7 uA tails                                    1.5950 fast                  1.7362 fast, 1.7489 slow
-larger clamp (2 um2) and second stage (5 um2) only          1.6009 fast, but mean + 3    1.7504 fast
-                                                            sigma 1.6480 over 1.645
-pair, load units, clamp and second stage larger             1.6017 fast, 1.6049 typical  1.7554 fast, 1.7585
-                                                                                         typical, over 1.755
-all of the above with 7 uA tails (kept)                     1.6013 fast, 1.6024 typical  1.7503 fast, 1.7499
-                                                                                         typical, 1.7535 slow
-==========================================================  ===========================  ==========================
+==================================================  ===========================  ===========================
+comparator                                          fall, mean - 3 sigma         nominal rise
+==================================================  ===========================  ===========================
+24 um2 pair, 2 um2 load units, 5 uA tails (first)   1.5944 fast, 1.5974 typical  1.7398 fast, 1.7422 slow
+32 um2 pair, 8 um2 load units                       1.5973 fast, 1.5916 typical  1.7503 fast, 1.7525 slow
+the same with 7 uA tails                            1.5950 fast                  1.7362 fast, 1.7489 slow
+clamp 2 um2 and second stage 5 um2 only             1.6009 fast, but the top     1.7504 fast
+                                                    1.6480 over 1.645
+pair, load units, clamp and second stage larger     1.6017 fast, 1.6049 typical  1.7554 fast, 1.7585
+                                                                                 typical, over 1.755
+the same with 7 uA tails                            1.6013 fast, 1.6024 typical  1.7503 fast, 1.7535 slow,
+                                                                                 1.7630 ss with low R
+clamp 1 um2, second stage 2.45 um2, 7 uA tails      not run                      1.7518 slow, 1.7575 ss
+                                                                                 with low R
+the same with 10 uA tails (kept), 20 ns steps       1.5973 fast, 1.5977          1.7428 fast, 1.7437
+                                                    typical, 1.5996 slow         typical, 1.7443 slow,
+                                                                                 1.7535 ss with low R
+==================================================  ===========================  ===========================
 
 The first stage's gain is only about 9, so the second stage's mismatch reaches the threshold
-almost undivided, and the pair and the load alone did not narrow the spread at typical. The kept
-comparator meets both locked threshold rows, with 1.5 mV to spare on the nominal rise at slow. It is
-slower: the fall delay is 32.0 ns at typical and 30.5 ns at slow (pgood_block) against 23.5 and
-22.7 ns, and it draws 9.7 uA against 8.1 uA (ground current 107.3 uA at typical, iq). The own rows
-pgood_fall_delay and pgood_rise_threshold_mismatch stay open.
+little divided, and the pair and the load alone did not narrow the spread at typical. The kept
+comparator meets both locked threshold rows at every corner, with 2.3 mV to spare on the fall and
+10.7 mV on the nominal rise, and the rise at the crossing of ss, -40 C and low resistors reads
+1.7535 V. It is slower than the first: the fall delay is 29.6 to 32.1 ns against 22.7 to 25.4 ns
+(pgood_block), and it draws 11.6 to 12.0 uA against 8.1 uA (ground current 109.6 uA at typical,
+iq). The 30-sample rise on the ramp reads 1.7559, 1.7563 and 1.7584 V as mean + 3 sigma (fast,
+typical, slow) against 1.755 V, so the own row pgood_rise_threshold_mismatch stays open with
+pgood_fall_delay.
+
+Power bench step
+----------------
+
+The power bench ran at 50 ns steps for a while to save time with its 90 mismatch runs. At the sf
+crossing it then counted two power-good rises, from a two-point spike of trapezoidal ringing on
+power-good during the power-down at 1.07 V of input, and read the rise 5.1 mV high (1.7572 against
+1.7521 V at 20 ns); at ss with low resistors 2.7 mV high. The bench is back at 20 ns. Against
+50 ns it costs about 7 s more a run, 10 CPU-minutes over the sign-off.

@@ -181,7 +181,7 @@ and fast in that order) unless they say otherwise.
        Both rows stay open after three recorded attempts each (``doc/design_notes.rst``). With the
        extracted core that comparator's falling threshold spread under pgood_fall_threshold at
        fast, so its pair, load units and second stage were enlarged again and its tails raised to
-       7 uA; the fall delay is now 30.5 to 33.8 ns (results run of the README).
+       10 uA; the fall delay is now 29.6 to 32.1 ns (results run of the README).
      - ``pgood_block`` (pgood_rise_static, pgood_fall_static, pgood_fall_delay), ``power`` with
        30 samples (pgood_rise_threshold_mismatch)
    * - 20

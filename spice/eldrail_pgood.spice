@@ -15,9 +15,10 @@ xvr_rise_cap vss vr_rise vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 a
 xvr_fall_cap vss vr_fall vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * tails
-* 7 uA each, which wins back part of the speed that the larger pair and second stage cost
-xtail_rise src_rise tg_rise rise_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xtail_fall src_fall tg_fall fall_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* 10 uA each, which wins back the speed that the larger pair and load cost: at 7 uA the rise on
+* the 10 us ramp read 1.760 V at ss with low resistors
+xtail_rise src_rise tg_rise rise_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail_fall src_fall tg_fall fall_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * switches at the foot, a few mV across them when on
 xsteer_rise rise_foot sel_rise vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsteer_fall fall_foot sel_fall vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,14 +59,15 @@ xload_mirror7 o1 a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 
 xload_mirror8 o1 a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_mirror9 o1 a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tenth unit on o1 limits the gain to about 9 and stops o1 collapsing while power is good.
-* It keeps w/l 0.5 at a quarter of the unit's area, so o1 stays light
-xclamp o1 o1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* It keeps w/l 0.5 at an eighth of the unit's area, so o1 stays light
+xclamp o1 o1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=1.4 ad=0.203 as=0.203 pd=2.18 ps=2.18
 
 * second stage
 * ten times the clamp's w/l, so it matches the sink with the pair balanced. The first stage's gain
-* of about 9 divides this stage's mismatch only a little, so it and the clamp grew with the pair:
-* the larger pair and load alone did not narrow the fall spread at typical
-xgain o2 o1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* of about 9 divides this stage's mismatch only a little, so it and the clamp grew with the pair
+* (the larger pair and load alone did not narrow the fall spread at typical), to about twice
+* their first area: at four times the rise on the ramp came too late
+xgain o2 o1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * 3 uA sink
 xsink o2 ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * holds o2 low from the reference alone while ib is still zero, about 0.15 uA
