@@ -222,7 +222,8 @@ they say otherwise.
      - xstart_casc holds casc low while start holds the gate (27.6 mV and two rises at slow on the
        schematic). On the extracted core start's wiring divided the kick, so the start capacitor
        went from 0.2 to 0.39 pF: restart overshoot 34.7, 51.4 and 64.4 mV, two rises, casc peak
-       0.27, 0.46 and 0.53 V.
+       0.27, 0.46 and 0.53 V. In the results run of the README, after the later resistor and
+       comparator changes, the restart overshoot is 65.7 mV at its worst (fast) with two rises.
      - ``power_cycle`` prints casc_restart_peak_v (restart_overshoot,
        restart_pgood_rises_twice)
    * - 23

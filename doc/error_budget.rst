@@ -7,7 +7,7 @@ terms are added and random terms are taken as a root sum of squares.
 
 The planned figures come from the architecture. The simulated figures are from the extracted core:
 the whole regulator with ``eldrail_core`` extracted from its layout and the other blocks schematic,
-in the results run recorded in the README (``.ci/run`` on a clean clone of commit bd3421c, whose
+in the results run recorded in the README (``.ci/run`` on a clean clone of commit 9a31bb4, whose
 ``signoff run`` of ``signoff/eldrail.toml`` ran the ``dc`` bench at the three corners, nominal and
 with 30 mismatch samples each). The amplifier's offset is from its own bench ``benches/ea_dc.sp``
 (schematic of the amplifier alone) with 30 mismatch samples at typical in the same run.

@@ -44,9 +44,9 @@ a schematic, joined by wire loads estimated in `spice/eldrail.spice`.
 
 ## Results
 
-All figures are from the results run: `.ci/run` on a clean clone of commit bd3421c with an empty
+All figures are from the results run: `.ci/run` on a clean clone of commit 9a31bb4 with an empty
 HOME, on 2026-12-21, which ran `signoff run` on `signoff/eldrail.toml` and `signoff/eldrail_core.toml`
-and the tests in 11 min 23 s of wall time on 8 cores (76.0 CPU-minutes, user and system, for the
+and the tests in 12 min 50 s of wall time on 8 cores (88.2 CPU-minutes, user and system, for the
 whole of `.ci/run`). It ended in SIGNOFF OPEN for the regulator and SIGNOFF PASS for the core. The
 corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C) and fast (ff, 3.6 V,
 85 C, low R and C); a row's `at` overrides the supply. Rows with mismatch use 30 fixed-seed samples
@@ -65,24 +65,24 @@ comparator (pgood_block) or the bias (bias_start).
 | vout_low | 1.764 to 1.836 V | 1.7881 V | slow, mean ± 3 sigma of 30 samples | extracted core | met |
 | vout_high | 1.764 to 1.836 V | 1.8127 V | fast, mean ± 3 sigma of 30 samples | extracted core | met |
 | load_regulation (stretch) | 50 uV/mA or less | 26.383 uV/mA | fast | extracted core | met |
-| phase_margin_light | 45 deg or more | 47.176 deg | typical | extracted core | met |
-| phase_margin_heavy | 45 deg or more | 62.876 deg | fast | extracted core | met |
+| phase_margin_light | 45 deg or more | 47.211 deg | typical | extracted core | met |
+| phase_margin_heavy | 45 deg or more | 62.879 deg | fast | extracted core | met |
 | gain_margin_light | 10 dB or more | 50.412 dB | fast | extracted core | met |
 | gain_margin_heavy | 10 dB or more | 45.967 dB | typical | extracted core | met |
-| load_step_undershoot | 200 mV or less | 114.31 mV | fast | extracted core | met |
-| load_step_overshoot | 200 mV or less | 110.69 mV | fast | extracted core | met |
-| load_step_settling_up | 3 us or less | 1.0484 us | slow | extracted core | met |
-| load_step_settling_down | 3 us or less | 1.2345 us | slow | extracted core | met |
+| load_step_undershoot | 200 mV or less | 114.33 mV | fast | extracted core | met |
+| load_step_overshoot | 200 mV or less | 110.72 mV | fast | extracted core | met |
+| load_step_settling_up | 3 us or less | 1.0478 us | slow | extracted core | met |
+| load_step_settling_down | 3 us or less | 1.2348 us | slow | extracted core | met |
 | output_noise | 80 uVrms or less | 30.396 uVrms | fast | extracted core | met |
 | output_noise_stretch (stretch) | 45 uVrms or less | 30.396 uVrms | fast | extracted core | met |
 | psrr_dc | 50 dB or more | 60.214 dB | slow vdd=2.4 | extracted core | met |
-| psrr_100k | 26 dB or more | 29.874 dB | slow vdd=2.4 | extracted core | met |
-| powerup_settling | 50 us or less | 6.7468 us | typical vdd=3.3 | extracted core | met |
-| powerup_overshoot | 90 mV or less | 67.271 mV | fast vdd=3.3 | extracted core | met |
+| psrr_100k | 26 dB or more | 29.938 dB | slow vdd=2.4 | extracted core | met |
+| powerup_settling | 50 us or less | 6.7607 us | slow vdd=3.3 | extracted core | met |
+| powerup_overshoot | 90 mV or less | 67.273 mV | fast vdd=3.3 | extracted core | met |
 | pgood_rises_once | exactly 1 | 1 | typical vdd=3.3 | extracted core | met |
-| pgood_rise_threshold | 1.7 to 1.755 V | 1.7535 V | slow vdd=3.3 | extracted core | met |
-| pgood_fall_threshold | 1.595 to 1.645 V | 1.6006 V | slow vdd=3.3, mean ± 3 sigma of 30 samples | extracted core | met |
-| ground_current | 120 uA or less | 107.34 uA | typical vdd=3.3 | extracted core | met |
+| pgood_rise_threshold | 1.7 to 1.755 V | 1.7443 V | slow vdd=3.3 | extracted core | met |
+| pgood_fall_threshold | 1.595 to 1.645 V | 1.5973 V | fast vdd=3.3, mean ± 3 sigma of 30 samples | extracted core | met |
+| ground_current | 120 uA or less | 109.64 uA | typical vdd=3.3 | extracted core | met |
 | regulates_typical | 1.764 to 1.836 V | 1.801 V | typical | extracted core | met |
 | regulates | 1.764 to 1.836 V | 1.8012 V | fast | extracted core | met |
 | bias_startup | 10 us or less | 1.085 us | slow ramp_us=1 | schematic, block alone | met |
@@ -90,15 +90,15 @@ comparator (pgood_block) or the bias (bias_start).
 | load_margin | 24 mA or more | 26.15 mA | slow | extracted core | met |
 | servo_phase_margin | 45 deg or more | 103.78 deg | typical | extracted core | met |
 | load_step_rebound_up | 200 mV or less | 0 mV | typical | extracted core | met |
-| load_step_rebound_down | 200 mV or less | 7.912 mV | fast | extracted core | met |
-| startup_step_up | 200 mV or less | 112.8 mV | fast | extracted core | met |
-| startup_step_down | 200 mV or less | 109.31 mV | fast | extracted core | met |
-| restart_overshoot | 90 mV or less | 65.75 mV | fast vdd=3.3 | extracted core | met |
+| load_step_rebound_down | 200 mV or less | 7.949 mV | fast | extracted core | met |
+| startup_step_up | 200 mV or less | 112.81 mV | fast | extracted core | met |
+| startup_step_down | 200 mV or less | 109.33 mV | fast | extracted core | met |
+| restart_overshoot | 90 mV or less | 65.74 mV | fast vdd=3.3 | extracted core | met |
 | restart_pgood_rises_twice | exactly 2 | 2 | typical vdd=3.3 | extracted core | met |
-| pgood_fall_delay | 10 ns or less | 33.831 ns | fast | schematic, block alone | **open** |
-| pgood_rise_static | 1.7 to 1.755 V | 1.7337 V | slow | schematic, block alone | met |
-| pgood_fall_static | 1.595 to 1.645 V | 1.6265 V | slow | schematic, block alone | met |
-| pgood_rise_threshold_mismatch | 1.7 to 1.755 V | 1.7676 V | typical vdd=3.3, mean ± 3 sigma of 30 samples | extracted core | **open** |
+| pgood_fall_delay | 10 ns or less | 32.135 ns | fast | schematic, block alone | **open** |
+| pgood_rise_static | 1.7 to 1.755 V | 1.7247 V | fast | schematic, block alone | met |
+| pgood_fall_static | 1.595 to 1.645 V | 1.6211 V | slow | schematic, block alone | met |
+| pgood_rise_threshold_mismatch | 1.7 to 1.755 V | 1.7584 V | slow vdd=3.3, mean ± 3 sigma of 30 samples | extracted core | **open** |
 | ea_gain | 60 dB or more | 65.242 dB | slow | schematic, block alone | met |
 | ea_gain_top | 50 dB or more | 50.652 dB | fast | schematic, block alone | met |
 | ea_gain_bottom | 50 dB or more | 51.718 dB | fast | schematic, block alone | met |
@@ -154,7 +154,7 @@ below the input, is 64.4 dB at its worst (fast) against 60 dB.
 
 The core is 153,854 um2 with 5,324 fF of extracted wiring capacitance. The nets that the loop is
 most sensitive to carry the following wiring capacitance (the extracted netlist of `signoff run
-signoff/eldrail_core.toml` on commit bd3421c's layout, summed by net).
+signoff/eldrail_core.toml` in the results run, summed by net).
 
 | net | in all | to vss |
 |---|---|---|
