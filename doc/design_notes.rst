@@ -364,7 +364,7 @@ The gain at both ends of the swing rises with the input pair's tail, but the pha
 falls by about 2 degrees for each uA, because the amplifier's path outweighs the capacitive paths
 (C1 through x, Cm and Cc) up to a higher frequency. With the 3 pF Cc and the 600/1 um nmos cascode,
 tails of 11, 13 and 14 uA gave 51.8, 47.8 and 45.8 degrees, and with the 900/1.5 um cascode, 16 and
-20 uA gave 39.8 and 32.7 degrees (stability, typical). A larger Cc carries the lead back, and 5 pF
+20 uA gave 39.8 and 32.7 degrees (stability, typical). A larger Cc carries the phase lead back, and 5 pF
 with a 15 uA tail gives 48.3 to 48.8 degrees at 0.1 mA and 60.6 degrees or more at 20 mA
 (stability, three corners). At a 16 uA tail, 5.5 and 6 pF gave the same margin (46.8 degrees,
 stability, typical), so Cc stays at 5 pF. The gain at the top of the range is 56.2, 61.0 and
