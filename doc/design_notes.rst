@@ -620,3 +620,19 @@ crossing it then counted two power-good rises, from a two-point spike of trapezo
 power-good during the power-down at 1.07 V of input, and read the rise 5.1 mV high (1.7572 against
 1.7521 V at 20 ns); at ss with low resistors 2.7 mV high. The bench is back at 20 ns. Against
 50 ns it costs about 7 s more a run, 10 CPU-minutes over the sign-off.
+
+Rise tap half a unit lower
+--------------------------
+
+The pg_rise tap now sits at unit 75.5 (1.717 V), between two halves of unit 76 that are 3.58 um
+long rather than 4.2 um, because each half carries a whole unit's contact head. The string still
+adds up to 108 units, and the output moved by under 0.1 mV (dc, typical, no mismatch, extracted
+core). The static rise fell by 11.4 mV to 1.7145, 1.7165 and 1.7133 V at typical, slow and fast,
+and to 1.7132 V at its lowest over the six crossings, at ff with high resistors and capacitors
+(pgood_block, divider and comparator schematics). With the extracted core the 30-sample rise on the
+10 us ramp reads 1.7464, 1.7472 and 1.7435 V as mean + 3 sigma (typical, slow and fast) against
+1.7563, 1.7584 and 1.7559 V before, the nominal rise 1.7347, 1.7374 and 1.7314 V, and the fall
+1.5988, 1.5996 and 1.5977 V as mean - 3 sigma (power, 30 samples). Power-good rises once on the
+power bench and twice on power_cycle at typical, and the fall delay is 29.9 to 32.3 ns, 0.2 to 0.3
+ns longer. The power_cycle bench at slow and fast, dc with mismatch and the other benches were not
+rerun.

@@ -7,7 +7,7 @@ xdummy_vout vout vout vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 
 * string
 * 108 units of 2.08 kohm make 225 kohm, and w=1.5 holds the fb ratio to 2.6 mV at 3 sigma
-* fb is tapped at unit 72, pg_rise at 75 (1.728 V) and pg_fall at 80 (1.620 V), counted from vss
+* fb is tapped at unit 72, pg_rise at 75.5 (1.717 V) and pg_fall at 80 (1.620 V), counted from vss
 xunit1 vss n1 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit2 n1 n2 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit3 n2 n3 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
@@ -82,8 +82,13 @@ xunit71 n70 n71 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit72 n71 fb vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit73 fb n73 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit74 n73 n74 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
-xunit75 n74 pg_rise vss sky130_fd_pr__res_high_po w=1.5 l=8.4
-xunit76 pg_rise n76 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
+xunit75 n74 n75 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
+* unit 76 in two halves with pg_rise between them. Each half keeps a whole unit's contact head
+* (about 210 ohm), so l=3.58 rather than 4.2 makes the pair one unit within 1 ohm at 27 C and
+* 24 ohm at -40 C, about 0.2 mV of output. A half has about 0.7 of a unit's absolute spread,
+* small beside the 75 units below the tap, so the rise tap matches as before
+xunit76_lower n75 pg_rise vss sky130_fd_pr__res_high_po w=1.5 l=3.58
+xunit76_upper pg_rise n76 vss sky130_fd_pr__res_high_po w=1.5 l=3.58
 xunit77 n76 n77 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit78 n77 n78 vss sky130_fd_pr__res_high_po w=1.5 l=8.4
 xunit79 n78 n79 vss sky130_fd_pr__res_high_po w=1.5 l=8.4

@@ -38,16 +38,20 @@ a schematic, joined by wire loads estimated in `spice/eldrail.spice`.
 | eldrail_ea | `spice/eldrail_ea.spice` | vin vss inp inm out casc ib | nmos-input folded cascode with a slew-boost pair and start-up pull-downs |
 | eldrail_fvf | `spice/eldrail_fvf.spice` | vout vss x ib | M5 with a replica gate held to vss, M24 and the x servo |
 | eldrail_pass | `spice/eldrail_pass.spice` | vin gate vout vss | 3000/0.5 um pfet with estimated straps and their capacitance to vss |
-| eldrail_divider | `spice/eldrail_divider.spice` | vout vss fb pg_rise pg_fall | 108 res_high_po units, 3 pF feedforward to fb |
+| eldrail_divider | `spice/eldrail_divider.spice` | vout vss fb pg_rise pg_fall | 108 res_high_po units tapped at unit 72 (fb), 75.5 (pg_rise) and 80 (pg_fall), 3 pF feedforward to fb |
 | eldrail_pgood | `spice/eldrail_pgood.spice` | vin vss vref pg_rise pg_fall ib pgood | comparator with tap-selected hysteresis, push-pull output |
 | eldrail_cout | `spice/eldrail_cout.spice` | vout vss | 100 pF of cap_mim_m3_1 |
 
 ## Results
 
-All figures are from the results run: `.ci/run` on a clean clone of commit 9a31bb4 with an empty
+The figures are from the results run: `.ci/run` on a clean clone of commit 9a31bb4 with an empty
 HOME, on 2026-12-21, which ran `signoff run` on `signoff/eldrail.toml` and `signoff/eldrail_core.toml`
 and the tests in 12 min 50 s of wall time on 8 cores (88.2 CPU-minutes, user and system, for the
 whole of `.ci/run`). It ended in SIGNOFF OPEN for the regulator and SIGNOFF PASS for the core. The
+pg_rise tap has since moved half a unit down the divider. The rows of the power bench
+(powerup_settling to pgood_fall_threshold, and pgood_rise_threshold_mismatch) and of pgood_block
+come from `signoff sim` runs of those two benches at the three corners with the moved tap, the power
+bench with 30 samples, and no `signoff run` has been made since. The
 corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C) and fast (ff, 3.6 V,
 85 C, low R and C); a row's `at` overrides the supply. Rows with mismatch use 30 fixed-seed samples
 and give mean and 3 sigma.
@@ -77,11 +81,11 @@ comparator (pgood_block) or the bias (bias_start).
 | output_noise_stretch (stretch) | 45 uVrms or less | 30.396 uVrms | fast | extracted core | met |
 | psrr_dc | 50 dB or more | 60.214 dB | slow vdd=2.4 | extracted core | met |
 | psrr_100k | 26 dB or more | 29.938 dB | slow vdd=2.4 | extracted core | met |
-| powerup_settling | 50 us or less | 6.7607 us | slow vdd=3.3 | extracted core | met |
-| powerup_overshoot | 90 mV or less | 67.273 mV | fast vdd=3.3 | extracted core | met |
+| powerup_settling | 50 us or less | 6.7596 us | slow vdd=3.3 | extracted core | met |
+| powerup_overshoot | 90 mV or less | 67.068 mV | fast vdd=3.3 | extracted core | met |
 | pgood_rises_once | exactly 1 | 1 | typical vdd=3.3 | extracted core | met |
-| pgood_rise_threshold | 1.7 to 1.755 V | 1.7443 V | slow vdd=3.3 | extracted core | met |
-| pgood_fall_threshold | 1.595 to 1.645 V | 1.5973 V | fast vdd=3.3, mean ± 3 sigma of 30 samples | extracted core | met |
+| pgood_rise_threshold | 1.7 to 1.755 V | 1.7374 V | slow vdd=3.3 | extracted core | met |
+| pgood_fall_threshold | 1.595 to 1.645 V | 1.5977 V | fast vdd=3.3, mean ± 3 sigma of 30 samples | extracted core | met |
 | ground_current | 120 uA or less | 109.64 uA | typical vdd=3.3 | extracted core | met |
 | regulates_typical | 1.764 to 1.836 V | 1.801 V | typical | extracted core | met |
 | regulates | 1.764 to 1.836 V | 1.8012 V | fast | extracted core | met |
@@ -95,10 +99,10 @@ comparator (pgood_block) or the bias (bias_start).
 | startup_step_down | 200 mV or less | 109.33 mV | fast | extracted core | met |
 | restart_overshoot | 90 mV or less | 65.74 mV | fast vdd=3.3 | extracted core | met |
 | restart_pgood_rises_twice | exactly 2 | 2 | typical vdd=3.3 | extracted core | met |
-| pgood_fall_delay | 10 ns or less | 32.135 ns | fast | schematic, block alone | **open** |
-| pgood_rise_static | 1.7 to 1.755 V | 1.7247 V | fast | schematic, block alone | met |
+| pgood_fall_delay | 10 ns or less | 32.332 ns | fast | schematic, block alone | **open** |
+| pgood_rise_static | 1.7 to 1.755 V | 1.7133 V | fast | schematic, block alone | met |
 | pgood_fall_static | 1.595 to 1.645 V | 1.6211 V | slow | schematic, block alone | met |
-| pgood_rise_threshold_mismatch | 1.7 to 1.755 V | 1.7584 V | slow vdd=3.3, mean ± 3 sigma of 30 samples | extracted core | **open** |
+| pgood_rise_threshold_mismatch | 1.7 to 1.755 V | 1.7472 V | slow vdd=3.3, mean ± 3 sigma of 30 samples | extracted core | met |
 | ea_gain | 60 dB or more | 65.242 dB | slow | schematic, block alone | met |
 | ea_gain_top | 50 dB or more | 50.652 dB | fast | schematic, block alone | met |
 | ea_gain_bottom | 50 dB or more | 51.718 dB | fast | schematic, block alone | met |
@@ -120,6 +124,8 @@ extracted on the way) takes about 50 s of wall time.
 2.1 V, ss at -40 C and 3.6 V, ss with low and ff with high resistors and capacitors, sf and fs at
 27 C and 2.1 V) on the extracted core. Every figure is in `doc/crossings.rst`; the rows missed
 there are ea_source, ea_sink and pgood_fall_delay, which are open at the sign-off corners too.
+That record was made with the pg_rise tap at unit 75. pgood_block has been rerun at the six
+crossings with the moved tap, and its figures are in `doc/design_notes.rst`.
 
 The error budget is in `doc/error_budget.rst`, the reviews in `doc/design_review.rst`, and each
 failure met so far, with its cause and fix, in `doc/design_notes.rst`.
