@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 BLOCKS := $(wildcard spice/*.spice)
 BENCHES := $(wildcard benches/*.sp)
 
-.PHONY: all build layout picture main test signoff crossings clean
+.PHONY: all build layout picture main test signoff crossings datasheet characteristics clean
 
 all: build
 
@@ -44,6 +44,24 @@ signoff: build
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: build
 	sweeps/crossings.sh; status=$$?; $(PYTHON) sweeps/crossings_table.py && exit $$status
+
+# typical curves of the datasheet, plotted from copies of each bench's typical run folder
+DATASHEET_BENCHES := power load_step stability psrr dc
+
+datasheet: build
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	for bench in $(DATASHEET_BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner typical --samples 0 -j 3 --out build/datasheet/$$bench || exit 1; \
+	done
+	$(PYTHON) sweeps/datasheet.py
+
+# the datasheet's table from a sign-off run, for example
+# make characteristics RUN=build/signoff/eldrail COMMIT=de6f629 RUN_NAME=CI
+RUN_NAME ?= sign-off
+
+characteristics:
+	@test -n "$(RUN)" && test -n "$(COMMIT)" || { echo "usage: make characteristics RUN=folder COMMIT=hash [RUN_NAME=name]"; exit 1; }
+	$(PYTHON) sweeps/characteristics.py $(RUN)/spec/values.csv $(COMMIT) "$(RUN_NAME)"
 
 clean:
 	rm -rf build
