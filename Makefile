@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 BLOCKS := $(wildcard spice/*.spice)
 BENCHES := $(wildcard benches/*.sp)
 
-.PHONY: all build layout picture main test signoff crossings datasheet characteristics clean
+.PHONY: all build layout picture main model test signoff crossings datasheet characteristics spectrum clean
 
 all: build
 
@@ -35,6 +35,18 @@ main: build
 	$(SIGNOFF) sim $(CONFIG) function --corner typical
 	$(SIGNOFF) sim $(CONFIG) load_step --corner typical
 
+# the model's self-checking testbench in both simulators, with the parameters of the typical corner
+MODEL_SOURCES := model/eldrail.sv model/eldrail_tb.sv
+
+model: build/model/eldrail_parameters.svh
+	cd build/model && iverilog -g2012 -I . -o eldrail_tb.vvp $(abspath $(MODEL_SOURCES)) && vvp -n eldrail_tb.vvp
+	cd build/model && verilator --binary --timing -j 1 -I. --top-module eldrail_tb -o eldrail_tb \
+	  $(abspath $(MODEL_SOURCES)) > verilator.log && ./obj_dir/eldrail_tb
+
+build/model/eldrail_parameters.svh: model/eldrail_typical.svh
+	@mkdir -p build/model
+	cp $< $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -62,6 +74,19 @@ RUN_NAME ?= sign-off
 characteristics:
 	@test -n "$(RUN)" && test -n "$(COMMIT)" || { echo "usage: make characteristics RUN=folder COMMIT=hash [RUN_NAME=name]"; exit 1; }
 	$(PYTHON) sweeps/characteristics.py $(RUN)/spec/values.csv $(COMMIT) "$(RUN_NAME)"
+
+# a long seeded noise record of the model beside the transistors' .noise curve
+SPECTRUM_RUN := build/spectrum/run/spec/model/typical
+
+spectrum: build
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(SIGNOFF) sim $(CONFIG) model --corner typical --out build/spectrum/run
+	@mkdir -p build/spectrum/record
+	cd build/spectrum/record && verilator --binary --timing -j 1 -I$(abspath $(SPECTRUM_RUN)) \
+	  --top-module eldrail_noise_tb -o noise_tb $(abspath model/eldrail.sv model/eldrail_noise_tb.sv) > verilator.log \
+	  && ./obj_dir/noise_tb +seconds=4
+	$(PYTHON) sweeps/spectrum.py build/spectrum/record/noise_record.txt $(SPECTRUM_RUN)/noise.txt \
+	  doc/datasheet/noise_density.png
 
 clean:
 	rm -rf build

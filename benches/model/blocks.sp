@@ -17,9 +17,13 @@ xdivider divider 0 fb pg_rise pg_fall eldrail_divider
 set num_threads=1
 set wr_singlescale
 
-* pass device in saturation and at 2.1 V
-dc vpass_gate 0.3 @VDD@ 0.025
+* pass device with 1.5, 0.6 and 0.3 V across it
+alter vpass_in dc=3.3
+dc vpass_gate 0.3 3.3 0.025
 wrdata pass_saturation.txt -i(vpass_out)
+alter vpass_in dc=2.4
+dc vpass_gate 0.3 2.4 0.025
+wrdata pass_middle.txt -i(vpass_out)
 alter vpass_in dc=2.1
 dc vpass_gate 0.3 2.1 0.025
 wrdata pass_triode.txt -i(vpass_out)

@@ -3,6 +3,7 @@
 import numpy as np
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
+PASS_SWEEPS = [(3.3, "saturation"), (2.4, "middle"), (2.1, "triode")]
 SIMULATOR_FIGURES = ["undershoot_mv", "overshoot_mv"]
 SIMULATOR_VOLTAGES = ["dropout_vout_v", "pg_rise_v", "pg_fall_v", "powerup_vout_v"]
 
@@ -64,24 +65,30 @@ def pass_current(p, vsg, vsd, ut):
     return is_pass * (ekv(vp / ut) - ekv((vp - vsd) / ut)) * (1 + lam * vsd) / (1 + theta * np.maximum(vp, 0))
 
 
-def fit_pass(saturation, triode, vdd, ut):
-    vsg = np.concatenate([vdd - saturation[:, 0], 2.1 - triode[:, 0]])
-    vsd = np.concatenate([np.full(len(saturation), vdd - 1.8), np.full(len(triode), 0.3)])
-    current = np.abs(np.concatenate([saturation[:, 1], triode[:, 1]]))
+def fit_pass(sweeps, ut):
+    """sweeps: (vin, data) pairs, data holding the gate voltage and the current with the drain at 1.8 V."""
+    vsg = np.concatenate([vin - data[:, 0] for vin, data in sweeps])
+    vsd = np.concatenate([np.full(len(data), vin - 1.8) for vin, data in sweeps])
+    current = np.abs(np.concatenate([data[:, 1] for _, data in sweeps]))
     used = (current > 5e-6) & (current < 0.1)
     vsg, vsd, current = vsg[used], vsd[used], current[used]
     if used.sum() < 8:
         raise FitError("pass device: too few points between 5 uA and 100 mA")
 
-    def residual(p):
-        model = pass_current(p, vsg, vsd, ut)
+    # current, slope, mobility and channel factors are fitted as logarithms, so they stay positive
+    def unpack(q):
+        return [np.exp(q[0]), q[1], np.exp(q[2]), np.exp(q[3]), np.exp(q[4])]
+
+    def residual(q):
+        model = pass_current(unpack(q), vsg, vsd, ut)
         return np.log(np.maximum(model, 1e-30) / current)
 
-    p, cost = levenberg_marquardt(residual, [0.02, 0.8, 1.5, 0.3, 0.05], [0.01, 1, 1, 0.1, 0.01])
+    q, cost = levenberg_marquardt(residual, [np.log(0.02), 0.8, np.log(1.5), np.log(0.3), np.log(0.05)],
+                                  [1, 1, 1, 1, 1])
     rms = np.sqrt(cost / len(current))
     if not np.isfinite(rms) or rms > 0.15:
         raise FitError(f"pass device: fit error {rms:.3f} in log current")
-    return p, rms
+    return unpack(q), rms
 
 
 # error amplifier
@@ -165,9 +172,8 @@ def parameters(folder, vdd, temp, regulator, blocks, core, pgood):
     found["C_OUT"] = abs(blocks["cout_current"]) / omega
 
     # pass device
-    saturation = load(folder / "pass_saturation.txt", 2)
-    triode = load(folder / "pass_triode.txt", 2)
-    (is_pass, vt, n, theta, lam), pass_rms = fit_pass(saturation, triode, vdd, ut)
+    sweeps = [(vin, load(folder / f"pass_{name}.txt", 2)) for vin, name in PASS_SWEEPS]
+    (is_pass, vt, n, theta, lam), pass_rms = fit_pass(sweeps, ut)
     found.update(IS_PASS=is_pass, VT_PASS=vt, N_PASS=n, THETA_PASS=theta, LAMBDA_PASS=lam, UT=ut)
     found["VSG_LIGHT"] = vdd - regulator["light_gate"]
     found["VSG_HEAVY"] = vdd - regulator["heavy_gate"]

@@ -63,6 +63,13 @@ def need(found, names, deck):
     return found
 
 
+def simulator_difference(first, other):
+    """Largest difference in mV between two simulators' figures, voltages taken in V."""
+    differences = [abs(first[name] - other[name]) for name in fit.SIMULATOR_FIGURES]
+    differences += [1000 * abs(first[name] - other[name]) for name in fit.SIMULATOR_VOLTAGES]
+    return max(differences)
+
+
 def run_model(simulator, folder, vdd):
     work = folder / simulator
     shutil.rmtree(work, ignore_errors=True)
@@ -72,7 +79,7 @@ def run_model(simulator, folder, vdd):
         build = ["iverilog", "-g2012", "-I", str(folder), "-o", "eldrail_tb.vvp"] + sources
         simulate = ["vvp", "-n", "eldrail_tb.vvp", f"+vdd={vdd}"]
     else:
-        build = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-I" + str(folder),
+        build = ["verilator", "--binary", "--timing", "-j", "1", "-I" + str(folder),
                  "--top-module", "eldrail_tb", "-o", "eldrail_tb"] + sources
         simulate = [str(work / "obj_dir" / "eldrail_tb"), f"+vdd={vdd}"]
     for command in (build, simulate):
@@ -124,9 +131,7 @@ def main():
     print(f"transistor_undershoot_mv = {regulator['undershoot_mv']:.4f}")
     print(f"model_undershoot_mv = {icarus['undershoot_mv']:.4f}")
     print(f"undershoot_error_mv = {abs(icarus['undershoot_mv'] - regulator['undershoot_mv']):.4f}")
-    differences = [abs(icarus[name] - verilator[name]) for name in fit.SIMULATOR_FIGURES]
-    differences += [1000 * abs(icarus[name] - verilator[name]) for name in fit.SIMULATOR_VOLTAGES]
-    print(f"simulator_difference_mv = {max(differences):.6f}")
+    print(f"simulator_difference_mv = {simulator_difference(icarus, verilator):.6f}")
     rows = [("dropout_vout_v", regulator["dropout_vout"], icarus["dropout_vout_v"]),
             ("psrr_dc_db", regulator["psrr_dc_db"], icarus["psrr_dc_db"]),
             ("psrr_100k_db", regulator["psrr_100k_db"], icarus["psrr_100k_db"]),
