@@ -2,7 +2,7 @@
 .include ../spice/eldrail.spice
 .param vdd=3.3
 
-* 0 to vdd in 10 us, hold, back to 0 in 10 us
+* 0 to vdd in 10 us, hold, back to 0 in 10 us, and 2 us at zero
 vsup vsup 0 pwl(0 0 10u {vdd} 60u {vdd} 70u 0)
 rsup vsup vin 0.5
 vref0 vref_src 0 1.2
@@ -27,7 +27,7 @@ save v(xdut.xloop.xcore.xea_bias_pcascode)
 * steps of at most 20 ns. At 50 ns the power-good rise read up to 5.1 mV high (1.7572 against
 * 1.7521 V at the sf crossing) and trapezoidal ringing put a two-point spike on power-good during
 * the power-down; at 100 ns more so, and gear integration moved the fall threshold by 11 mV
-tran 20n 80u 0 20n
+tran 20n 72u 0 20n
 
 * power-up settling and overshoot, against the output at the end of the hold
 meas tran vout_final find v(vout) at=59u

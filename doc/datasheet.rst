@@ -124,11 +124,139 @@ The verdict of the run is in its ``report.json``, and the rows still open are li
 
 .. include:: datasheet_characteristics.rst
 
+Real-number model
+-----------------
+
+``model/eldrail.sv`` is a real-number SystemVerilog model of the regulator for use in a chip-level
+simulation. It runs in Icarus Verilog (``iverilog -g2012``) and in Verilator 5 (``--binary
+--timing``), and both give the same figures to the last printed digit. Time is in ns
+(```timescale 1ns / 1ps``). At time zero the model starts at its operating point for the inputs it
+sees, so an instance powered from the start needs no settling time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Type
+     - Meaning
+   * - vin
+     - input real
+     - Input voltage in V.
+   * - vref
+     - input real
+     - Reference voltage in V, 1.2 V nominal. The 10 kohm source is not modelled.
+   * - iload
+     - input real
+     - Load current in A drawn from vout. It fades to zero below 0.1 V of output.
+   * - vout
+     - output real
+     - Output voltage in V, with the output noise added.
+   * - pgood
+     - output logic
+     - Power-good, 0 from time zero until the output first rises through PG_RISE.
+
+The model is written as the circuit's node equations. The output node, the gate and x are joined by
+the capacitance matrix of C_OUT, the pass device's C_GS and C_GD, C_M, C_1, C_X and the gate's own
+capacitance, and take a linearly implicit step of STEP_NS (1 ns) with the trapezoidal weighting
+IMPLICIT = 0.5. The currents into the nodes are these:
+
+- the pass device, in the EKV form with its source on vin, mobility reduction THETA_PASS and
+  channel-length modulation LAMBDA_PASS, so that its transconductance, and with it both loop
+  poles, moves with the load, and its resistance sets the dropout;
+- the error amplifier, a transconductance GM_EA that saturates at I_TAIL and gains the slew boost
+  I_BOOST past E_BOOST of error, lagged by one pole F_EA, with the output conductance G_OUT
+  referred to vin through SUPPLY_SHARE and a swing from GATE_MIN to vin - GATE_TOP;
+- the cascode Miller path, C_C in series with 1/GM_CASC into the gate, and the direct capacitor C_M;
+- the FVF stage, M5 as a square-law device of I_5 and GM_5 whose gate replica follows the output
+  with TAU_HOLD, and x loaded by M24 and its servo as the conductance G_X, so that the travel of x
+  through C_1 moves the gate;
+- the divider R_DIVIDER, with fb = RATIO x vout and the amplifier's offset E_OFFSET.
+
+The output noise is white (NOISE_WHITE, V/rtHz) plus flicker with the corner NOISE_CORNER. It is
+made from a seeded xorshift generator (SEED) every NOISE_STEP_NS (4 us), the flicker as five
+one-pole sources a decade apart from 1 Hz. Power-good compares the output with PG_RISE while low
+and PG_FALL while high, changes PG_DELAY after its comparison does, and stays low below
+PG_VIN_MIN of input.
+
+Parameters
+~~~~~~~~~~
+
+The model bench (``benches/model/run.py``, bench ``model`` of ``signoff/eldrail.toml``) sets the
+parameters at each corner from short ngspice runs through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, with the core extracted, and writes them as ``eldrail_parameters.svh`` in its
+run folder. ``model/eldrail_typical.svh`` holds the set of the typical corner, as written by the
+bench, and ``make model`` uses it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Parameters
+     - Block run (``benches/model/``)
+   * - RATIO, X_REF, VSG_LIGHT, VSG_HEAVY, GATE_REF
+     - ``regulator.sp``: operating points of the regulator at 0.1 and 20 mA
+   * - IS_PASS, VT_PASS, N_PASS, THETA_PASS, LAMBDA_PASS
+     - ``blocks.sp``: pass device alone, gate swept with 1.5, 0.6 and 0.3 V across it, fitted in
+       log current
+   * - C_GS, C_GD, C_GATE_WIRE (light and heavy)
+     - ``blocks.sp``: gate current at 1 MHz with the gate, the source or the drain driven, at the
+       gate voltages of 0.1 and 20 mA
+   * - C_OUT, R_DIVIDER
+     - ``blocks.sp``: load capacitor at 1 MHz and divider current at 1.8 V
+   * - E_OFFSET, GM_EA, I_TAIL, I_BOOST, E_BOOST, W_BOOST
+     - ``core.sp``: gate current of the core against fb, the gate held at its 0.1 mA voltage
+   * - F_EA, G_OUT, SUPPLY_SHARE
+     - ``core.sp``: admittances from fb, the gate and vin into the gate pin
+   * - C_M, C_C, GM_CASC, C_1, C_X, GM_5, G_X, C_EA
+     - ``core.sp``: admittances from vout and from the gate into the gate pin, fitted from 30 kHz to
+       100 MHz
+   * - I_5, TAU_HOLD
+     - ``core.sp``: current and low-frequency admittance of the core's vout pin (M5 is eight of
+       the nine replica units that share the pin)
+   * - NOISE_WHITE, NOISE_CORNER
+     - ``regulator.sp``: .noise of the regulator at 10 mA, fitted from 10 Hz to 100 kHz
+   * - PG_RISE, PG_FALL, PG_DELAY
+     - ``pgood.sp``: divider and comparator on 2 mV/us output ramps and a 2.3 V/us fall
+
+Four parameters are design values, because no block run reaches them: GATE_MIN (0.35 V) and
+GATE_TOP (0.1 V), the amplifier's swing, I_CASC (22 uA), the output branch current that bounds
+the Cc path when the output rises fast, and PG_VIN_MIN (1.7 V), the input below which the
+comparator and its bias stop.
+
+Testbench
+~~~~~~~~~
+
+``model/eldrail_tb.sv`` checks itself: from the operating point at the corner's input and 0.1 mA it
+steps the load to 20 mA and back with 1 us edges, runs 20 mA at 2.1 V, ramps the input down and up
+at 20 mV/us through the power-good thresholds, measures the supply rejection at 2.4 V and 10 mA
+with a 0.1 V step and a 10 mV sine at 100 kHz, powers the regulator down and up again with 10 us
+ramps, and takes the noise from 10 Hz to 100 kHz of a second, noisy instance over 120 ms (band
+edges of second order). It fails on an unknown pgood at any 100 ns sample, and on any figure
+outside the specification's limit. ``make model`` runs it with the typical parameters in both
+simulators, and ``.ci/run`` runs ``make model``.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench prints each figure of the model (from Icarus) beside the same figure of the
+transistors, and the two sign-off rows judge the load-edge undershoot (model_undershoot_agreement,
+at most 20 mV) and the largest difference between Icarus and Verilator (model_simulator_agreement,
+an own row, at most 1 mV). The transistor figures come from ``regulator.sp`` (the whole regulator
+with the core extracted) and from ``pgood.sp`` (divider and comparator alone, static thresholds).
+
+MODEL_TABLE
+
+``make spectrum`` takes a 4 s record of the model's output noise at 10 mA and typical
+(``model/eldrail_noise_tb.sv`` in Verilator) and plots its density with ``sweeps/spectrum.py``
+beside the .noise curve of the transistors from the model bench's typical run folder. Its run on commit 24e8d0f read 29.0 uVrms for the model and
+29.1 uVrms for the transistors, and gives the noise density plot under Typical curves.
+
 Typical curves
 --------------
 
 The curves below were made by one run of ``make datasheet`` on the testbenches, netlists and
-layout of commit de6f629. The target runs each testbench at the typical corner with ``signoff
+layout of commit 24e8d0f. The target runs each testbench at the typical corner with ``signoff
 sim`` (no mismatch samples), and ``sweeps/datasheet.py`` reruns a copy of each run folder with
 added ``wrdata`` lines and plots the result. Every curve is the whole regulator with the core
 extracted. Unless a caption says otherwise, the input is 3.3 V and the reference is 1.2 V through
@@ -168,8 +296,11 @@ extracted. Unless a caption says otherwise, the input is 3.3 V and the reference
 
 .. figure:: datasheet/noise_density.png
 
-   Output noise density of the transistors and of the real-number model. This plot is written by
-   ``make spectrum``, not by ``make datasheet``, and is absent until that target has run.
+   Output noise density at 10 mA of the transistors (.noise of the regulator, 29.1 uVrms from 10 Hz
+   to 100 kHz) and of a 4 s record of the real-number model with the typical parameters (29.0
+   uVrms from its density, 65536-point Hann segments overlapping by half, the first 0.5 s left
+   out). Made by ``make spectrum`` (``sweeps/spectrum.py``) on commit 24e8d0f, typical (tt, 3.3 V,
+   27 C), extracted core.
 
 Layout
 ------

@@ -636,3 +636,52 @@ and to 1.7132 V at its lowest over the six crossings, at ff with high resistors 
 power bench and twice on power_cycle at typical, and the fall delay is 29.9 to 32.3 ns, 0.2 to 0.3
 ns longer. The power_cycle bench at slow and fast, dc with mismatch and the other benches were not
 rerun.
+
+Operating point of the model
+----------------------------
+
+The first fit of the amplifier's transfer switched the slew boost's sign at zero error, which left
+a step of 0.29 uA at balance (typical). Through the 79 nS output conductance that step is 3.7 V of
+gate, so the model's operating point landed on the gate's upper limit, and the first load edges
+rang the output down to 1.59 V. The boost is now the sum of two tanh edges at plus and minus
+E_BOOST, which is odd and smooth through zero, and the operating point sits 2.4 mV of gate from the
+transistors' (model bench, typical).
+
+Pass device fit at the slow corner
+----------------------------------
+
+The pass device was first swept at the corner's input and at 2.1 V. At slow both sweeps then had
+0.3 V across the device, the fit returned a negative current factor and a channel-length factor of
+-4.5 /V, and the model's undershoot read 59.5 mV against 87.6 mV for the transistors, 28.1 mV
+apart against the 20 mV of model_undershoot_agreement (model bench, slow). The sweeps now have 1.5,
+0.6 and 0.3 V across the device at every corner, and the current, slope, mobility and
+channel-length factors are fitted as logarithms. The undershoot then read 87.1 mV (model bench,
+slow), 0.5 mV from the transistors.
+
+Time step of the model
+----------------------
+
+An explicit step of the node equations must stay well under the output node's time constant, which
+the pass device's output conductance in dropout brings near 1 ns, so the first model took steps of
+0.1 ns, and Icarus took about 40 us of processor time a step. The nodes now take a linearly implicit step with the conductances in the
+matrix. On the typical load edge the undershoot read 95.1 mV at 0.1 ns, 93.0 and 90.4 mV at 0.5 and
+1 ns with the fully implicit weighting, and 95.0 and 94.4 mV at 0.5 and 1 ns with the trapezoidal
+weighting (model alone in Icarus, typical parameters). The 1 ns step with the trapezoidal weighting
+was kept. The whole testbench takes about 21 s in Icarus and 1.4 s in Verilator after an 18 s
+build.
+
+Load edge after the model's power-up
+------------------------------------
+
+With the load edge 10 us after a power-up ramp, the model's undershoot read 90.3 mV against 94.6 mV
+30 us after it, because the M5 gate replica follows the output with a time constant of 7.7 us and
+had not caught up. The transistors' load edge in the model bench starts from the operating point,
+so the testbench now steps the load from the model's own operating point first, and powers down and
+up at the end.
+
+Noise plots after other analyses
+--------------------------------
+
+In one ngspice run the plots are numbered across analyses, so a noise analysis after an operating
+point and an ac analysis made the plots noise3 and noise4, and the deck's ``setplot noise1`` found
+nothing. The model bench runs the noise analysis first in its deck.

@@ -49,6 +49,7 @@ def test_amplifier_offset_and_transconductance_come_back():
     assert rms < 0.05
     assert found[0] == pytest.approx(0.002, abs=2e-4)
     assert found[1] == pytest.approx(140e-6, rel=0.03)
+    assert found[2] > 0 and found[4] > 0 and found[5] > 0
 
 
 def test_amplifier_transfer_is_odd_about_its_offset():

@@ -37,7 +37,7 @@ wrdata admittance_vin.txt i(vgate) i(vvout)
 alter vvin ac=0
 
 * amplifier transfer with the gate held
-dc vfb @FB_LOW@ @FB_HIGH@ 0.02
+dc vfb @FB_LOW@ @FB_HIGH@ 0.04
 wrdata transfer.txt i(vgate)
 .endc
 .end

@@ -114,6 +114,10 @@ def fit_amplifier(transfer):
     rms = np.sqrt(cost / len(current))
     if rms > 2.0:
         raise FitError(f"amplifier transfer: fit error {rms:.2f} uA")
+    # the same transfer with the tail, the onset and the boost width taken positive
+    if p[5] < 0:
+        p[3], p[5] = -p[3], -p[5]
+    p[2], p[4] = abs(p[2]), abs(p[4])
     return p, rms
 
 
