@@ -245,7 +245,62 @@ at most 20 mV) and the largest difference between Icarus and Verilator (model_si
 an own row, at most 1 mV). The transistor figures come from ``regulator.sp`` (the whole regulator
 with the core extracted) and from ``pgood.sp`` (divider and comparator alone, static thresholds).
 
-MODEL_TABLE
+The figures below are from the model bench in the CI run of commit bfcbf54 (``.ci/run`` on a clean
+clone), at typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C) and fast (ff, 3.6 V,
+85 C, low R and C). Each cell gives the transistors' figure, then the model's from Icarus. Every
+figure that the testbench printed in Verilator was the same to its last printed digit (the two run
+logs of each corner compared).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure (transistors / model)
+     - typical
+     - slow
+     - fast
+   * - load-edge undershoot, 0.1 to 20 mA in 1 us (mV)
+     - 101.5 / 94.4
+     - 87.6 / 87.1
+     - 114.2 / 103.6
+   * - output at 2.1 V and 20 mA (V)
+     - 1.7999 / 1.8008
+     - 1.7997 / 1.7979
+     - 1.8001 / 1.7993
+   * - supply rejection at dc, 2.4 V, 10 mA (dB)
+     - 62.3 / 69.7
+     - 60.2 / 61.1
+     - 63.6 / 64.3
+   * - supply rejection at 100 kHz (dB)
+     - 32.0 / 31.6
+     - 29.9 / 28.2
+     - 34.4 / 33.4
+   * - output noise, 10 Hz to 100 kHz, 10 mA (uVrms)
+     - 29.1 / 30.2
+     - 26.5 / 27.6
+     - 30.4 / 31.5
+   * - power-good rise threshold (V)
+     - 1.7144 / 1.7150
+     - 1.7165 / 1.7170
+     - 1.7133 / 1.7139
+   * - power-good fall threshold (V)
+     - 1.6203 / 1.6197
+     - 1.6212 / 1.6207
+     - 1.6194 / 1.6186
+   * - undershoot difference, model_undershoot_agreement (mV)
+     - 7.1
+     - 0.5
+     - 10.6
+   * - Icarus against Verilator, model_simulator_agreement (mV)
+     - 0.0
+     - 0.0
+     - 0.0
+
+The model's supply rejection at dc is 1 to 7 dB above the transistors'. The cause has not been
+traced. The model's noise is 1.1 uVrms above the .noise figure at each corner. The testbench's band
+edges are of second order and pass more white noise above 100 kHz than the brick-wall integral of
+.noise, and the density of the model's record, integrated from 10 Hz to 100 kHz by ``make
+spectrum``, gives 29.0 uVrms against 29.1 uVrms for the transistors at typical.
 
 ``make spectrum`` takes a 4 s record of the model's output noise at 10 mA and typical
 (``model/eldrail_noise_tb.sv`` in Verilator) and plots its density with ``sweeps/spectrum.py``

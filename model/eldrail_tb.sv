@@ -87,6 +87,17 @@ module eldrail_tb;
     if (vout > highest) highest = vout;
   end
 
+  // output extremes over a 1 us load edge and the 0.5 us after it
+  task automatic load_edge(input real target, output real start);
+    start = vout;
+    lowest = vout;
+    highest = vout;
+    track = 1'b1;
+    ramp_iload(target, 1000.0);
+    #500;
+    track = 1'b0;
+  endtask
+
   // noise from 10 Hz to 100 kHz, high_supply_v-order band edges
   real noise_sum = 0.0;
   int noise_count = 0;
@@ -138,22 +149,10 @@ module eldrail_tb;
     #2000;
 
     // load edges from the operating point, 1 us each way
-    reference = vout;
-    lowest = vout;
-    highest = vout;
-    track = 1'b1;
-    ramp_iload(20.0e-3, 1000.0);
-    #500;
-    track = 1'b0;
+    load_edge(20.0e-3, reference);
     check("undershoot_mv", 1000.0 * (reference - lowest), 0.0, 200.0);
     #8500;
-    reference = vout;
-    lowest = vout;
-    highest = vout;
-    track = 1'b1;
-    ramp_iload(100.0e-6, 1000.0);
-    #500;
-    track = 1'b0;
+    load_edge(100.0e-6, reference);
     check("overshoot_mv", 1000.0 * (highest - reference), 0.0, 200.0);
     #3500;
 

@@ -1,6 +1,6 @@
 // model parameters, written by benches/model/run.py from the model bench at typical
 // fit_pass_log_rms 0.06514
-// fit_amplifier_rms_ua 0.6059
+// fit_amplifier_rms_ua 0.5668
 // fit_core_rms 0.06447
 // fit_noise_log_rms 0.06905
 .RATIO(0.66664631),
@@ -19,12 +19,12 @@
 .C_GS_HEAVY(2.969879e-12),
 .C_GD_HEAVY(6.2653253e-13),
 .C_GATE_WIRE(3.000015e-13),
-.E_OFFSET(0.00098964916),
-.GM_EA(0.00014800726),
-.I_TAIL(5.7208548e-06),
-.I_BOOST(3.691939e-05),
-.E_BOOST(0.15285363),
-.W_BOOST(0.06365552),
+.E_OFFSET(0.0010852874),
+.GM_EA(0.00014187632),
+.I_TAIL(5.3028878e-06),
+.I_BOOST(3.7563125e-05),
+.E_BOOST(0.15225624),
+.W_BOOST(0.065884745),
 .F_EA(7248291.4),
 .G_OUT(7.8911514e-08),
 .GATE_REF(2.45941),

@@ -9,7 +9,8 @@ pass gate, so a fast local path acts on the gate within the error amplifier's ow
 
 Every block is a hand-written ngspice subcircuit on g5v0d10v5 devices, res_high_po and
 cap_mim_m3_1. The core (amplifier, FVF stage, C1, Cc and Cm) is drawn; the other blocks are
-schematic only, and the real-number model and the datasheet follow (see `signoff/pending`).
+schematic only. A real-number SystemVerilog model (`model/eldrail.sv`) runs in Icarus and
+Verilator for chip-level simulation. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -44,17 +45,18 @@ a schematic, joined by wire loads estimated in `spice/eldrail.spice`.
 
 ## Results
 
-The figures are from the results run: `.ci/run` on a clean clone of commit 9a31bb4 with an empty
-HOME, on 2026-12-21, which ran `signoff run` on `signoff/eldrail.toml` and `signoff/eldrail_core.toml`
-and the tests in 12 min 50 s of wall time on 8 cores (88.2 CPU-minutes, user and system, for the
-whole of `.ci/run`). It ended in SIGNOFF OPEN for the regulator and SIGNOFF PASS for the core. The
-pg_rise tap has since moved half a unit down the divider. The rows of the power bench
-(powerup_settling to pgood_fall_threshold, and pgood_rise_threshold_mismatch) and of pgood_block
-come from `signoff sim` runs of those two benches at the three corners with the moved tap, the power
-bench with 30 samples, and no `signoff run` has been made since. The
-corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C) and fast (ff, 3.6 V,
-85 C, low R and C); a row's `at` overrides the supply. Rows with mismatch use 30 fixed-seed samples
-and give mean and 3 sigma.
+The figures are from the results run: `.ci/run` on a clean clone of commit bfcbf54 with an empty
+HOME, on 2026-12-21, which ran `make model`, `signoff run` on `signoff/eldrail.toml` and
+`signoff/eldrail_core.toml`, and the tests, in 13 min 8 s of wall time on 8 cores (82.0
+CPU-minutes, user and system, for the whole of `.ci/run`). It ended in SIGNOFF OPEN for the
+regulator, with only pgood_fall_delay, ea_source and ea_sink open, and SIGNOFF PASS for the core.
+The corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C) and fast (ff,
+3.6 V, 85 C, low R and C); a row's `at` overrides the supply. Rows with mismatch use 30 fixed-seed
+samples and give mean and 3 sigma.
+
+The table gives each row's worst figure. The datasheet, `doc/datasheet.rst`, gives every row with
+its minimum, typical and maximum over the corners from the same run, the model's figures beside the
+transistors' at each corner, and the typical curves.
 
 The source column says what was simulated. "Extracted core" is the whole regulator with
 `eldrail_core` extracted from `layout/eldrail_core.py` (capacitance only) and every other block a
@@ -62,42 +64,43 @@ schematic, with the wire loads between blocks estimated in `spice/eldrail.spice`
 table calls these rows "on the schematic", because the other blocks have no layout; the netlist of
 each such run (`cells.spice` in its run folder) holds Magic's extraction of the core. "Schematic,
 block alone" is a bench of one block: the amplifier (ea_block, ea_dc), the divider with the
-comparator (pgood_block) or the bias (bias_start).
+comparator (pgood_block) or the bias (bias_start). "Model and extracted core" is the model bench,
+which compares the real-number model with the whole regulator, core extracted.
 
 | row | limit | worst | at | source | status |
 |---|---|---|---|---|---|
-| vout_low | 1.764 to 1.836 V | 1.7881 V | slow, mean ± 3 sigma of 30 samples | extracted core | met |
+| vout_low | 1.764 to 1.836 V | 1.788 V | slow, mean ± 3 sigma of 30 samples | extracted core | met |
 | vout_high | 1.764 to 1.836 V | 1.8127 V | fast, mean ± 3 sigma of 30 samples | extracted core | met |
-| load_regulation (stretch) | 50 uV/mA or less | 26.383 uV/mA | fast | extracted core | met |
-| phase_margin_light | 45 deg or more | 47.211 deg | typical | extracted core | met |
-| phase_margin_heavy | 45 deg or more | 62.879 deg | fast | extracted core | met |
+| load_regulation (stretch) | 50 uV/mA or less | 26.381 uV/mA | fast | extracted core | met |
+| phase_margin_light | 45 deg or more | 47.209 deg | typical | extracted core | met |
+| phase_margin_heavy | 45 deg or more | 62.877 deg | fast | extracted core | met |
 | gain_margin_light | 10 dB or more | 50.412 dB | fast | extracted core | met |
-| gain_margin_heavy | 10 dB or more | 45.967 dB | typical | extracted core | met |
-| load_step_undershoot | 200 mV or less | 114.33 mV | fast | extracted core | met |
-| load_step_overshoot | 200 mV or less | 110.72 mV | fast | extracted core | met |
+| gain_margin_heavy | 10 dB or more | 45.966 dB | typical | extracted core | met |
+| load_step_undershoot | 200 mV or less | 114.32 mV | fast | extracted core | met |
+| load_step_overshoot | 200 mV or less | 110.71 mV | fast | extracted core | met |
 | load_step_settling_up | 3 us or less | 1.0478 us | slow | extracted core | met |
 | load_step_settling_down | 3 us or less | 1.2348 us | slow | extracted core | met |
-| output_noise | 80 uVrms or less | 30.396 uVrms | fast | extracted core | met |
-| output_noise_stretch (stretch) | 45 uVrms or less | 30.396 uVrms | fast | extracted core | met |
+| output_noise | 80 uVrms or less | 30.395 uVrms | fast | extracted core | met |
+| output_noise_stretch (stretch) | 45 uVrms or less | 30.395 uVrms | fast | extracted core | met |
 | psrr_dc | 50 dB or more | 60.214 dB | slow vdd=2.4 | extracted core | met |
-| psrr_100k | 26 dB or more | 29.938 dB | slow vdd=2.4 | extracted core | met |
+| psrr_100k | 26 dB or more | 29.943 dB | slow vdd=2.4 | extracted core | met |
 | powerup_settling | 50 us or less | 6.7596 us | slow vdd=3.3 | extracted core | met |
 | powerup_overshoot | 90 mV or less | 67.068 mV | fast vdd=3.3 | extracted core | met |
 | pgood_rises_once | exactly 1 | 1 | typical vdd=3.3 | extracted core | met |
 | pgood_rise_threshold | 1.7 to 1.755 V | 1.7374 V | slow vdd=3.3 | extracted core | met |
 | pgood_fall_threshold | 1.595 to 1.645 V | 1.5977 V | fast vdd=3.3, mean ± 3 sigma of 30 samples | extracted core | met |
 | ground_current | 120 uA or less | 109.64 uA | typical vdd=3.3 | extracted core | met |
-| regulates_typical | 1.764 to 1.836 V | 1.801 V | typical | extracted core | met |
-| regulates | 1.764 to 1.836 V | 1.8012 V | fast | extracted core | met |
+| regulates_typical | 1.764 to 1.836 V | 1.8009 V | typical | extracted core | met |
+| regulates | 1.764 to 1.836 V | 1.8011 V | fast | extracted core | met |
 | bias_startup | 10 us or less | 1.085 us | slow ramp_us=1 | schematic, block alone | met |
-| model_undershoot_agreement | 20 mV or less | not measured |  | model | **open**, no model yet |
-| load_margin | 24 mA or more | 26.15 mA | slow | extracted core | met |
+| model_undershoot_agreement | 20 mV or less | 10.555 mV | fast | model and extracted core | met |
+| load_margin | 24 mA or more | 26.151 mA | slow | extracted core | met |
 | servo_phase_margin | 45 deg or more | 103.78 deg | typical | extracted core | met |
 | load_step_rebound_up | 200 mV or less | 0 mV | typical | extracted core | met |
 | load_step_rebound_down | 200 mV or less | 7.949 mV | fast | extracted core | met |
 | startup_step_up | 200 mV or less | 112.81 mV | fast | extracted core | met |
 | startup_step_down | 200 mV or less | 109.33 mV | fast | extracted core | met |
-| restart_overshoot | 90 mV or less | 65.74 mV | fast vdd=3.3 | extracted core | met |
+| restart_overshoot | 90 mV or less | 65.583 mV | fast vdd=3.3 | extracted core | met |
 | restart_pgood_rises_twice | exactly 2 | 2 | typical vdd=3.3 | extracted core | met |
 | pgood_fall_delay | 10 ns or less | 32.332 ns | fast | schematic, block alone | **open** |
 | pgood_rise_static | 1.7 to 1.755 V | 1.7133 V | fast | schematic, block alone | met |
@@ -112,20 +115,32 @@ comparator (pgood_block) or the bias (bias_start).
 | boost_down_onset | 50 to 250 mV | 66.548 mV | typical, mean ± 3 sigma of 30 samples | schematic, block alone | met |
 | ea_source | 20 uA or more | 9.7111 uA | fast | schematic, block alone | **open** |
 | ea_sink | 20 uA or more | 9.6664 uA | fast | schematic, block alone | **open** |
+| model_simulator_agreement | 1 mV or less | 0 mV | typical | model and extracted core | met |
 
-The last 21 rows are the project's own: the load margin at 2.1 V, the x servo's margin, the
+The last 22 rows are the project's own: the load margin at 2.1 V, the x servo's margin, the
 rebound of either sign after each load edge, load steps 50 us after power-up, the restart, the
-comparator's delay and static thresholds and the 30-sample rise, and the amplifier alone. The
-open rows are listed in `signoff/pending` with their attempts in `doc/design_notes.rst`. One
+comparator's delay and static thresholds and the 30-sample rise, the amplifier alone, and the
+model's agreement between its two simulators. The open rows are listed in `signoff/pending`, and
+their attempts, at least three each, in `doc/design_notes.rst`. One
 slow-corner power run (`signoff sim signoff/eldrail.toml power --corner slow --samples 0`, the core
 extracted on the way) takes about 50 s of wall time.
 
 `make crossings` ran each block's shortest bench at the six crossings of the ranges (ff at 85 C and
 2.1 V, ss at -40 C and 3.6 V, ss with low and ff with high resistors and capacitors, sf and fs at
-27 C and 2.1 V) on the extracted core. Every figure is in `doc/crossings.rst`; the rows missed
-there are ea_source, ea_sink and pgood_fall_delay, which are open at the sign-off corners too.
-That record was made with the pg_rise tap at unit 75. pgood_block has been rerun at the six
-crossings with the moved tap, and its figures are in `doc/design_notes.rst`.
+27 C and 2.1 V) on the extracted core, on the circuit and benches of commit bfcbf54 (the tree held
+uncommitted changes to documents and to the configuration's records of attempts only, so the table
+names the commit bfcbf54-dirty). Every figure is in `doc/crossings.rst`; the rows missed there are
+ea_source, ea_sink and pgood_fall_delay, which are open at the sign-off corners too.
+
+Two planted circuit faults, patches under `tests/faults/` that signoff applies to a copy, must each
+fail a row in every run. `startup_on_ngate.patch` moves the bias start-up pull-down onto the wrong
+gate line, and bias_startup catches it. `divider_port_order.patch` instances the divider with its
+fb and pg_rise ports swapped, so the loop regulates the output near 1.72 V. regulates_typical
+catches it (1.7175 V in the results run's fault check, against 1.764 V). It also moves the model's
+figures: with the patch applied, the model bench at typical read 1.7166 V for the transistors and
+1.7174 V for the model at 2.1 V and 20 mA, against 1.7999 and 1.8008 V without it, and the model's
+testbench failed four of its checks (`signoff sim signoff/eldrail.toml model --corner typical` on a
+patched copy of commit bfcbf54).
 
 The error budget is in `doc/error_budget.rst`, the reviews in `doc/design_review.rst`, and each
 failure met so far, with its cause and fix, in `doc/design_notes.rst`.
@@ -174,6 +189,17 @@ signoff/eldrail_core.toml` in the results run, summed by net).
 The wiring and the failures met while drawing it are described in `doc/design_notes.rst`.
 `make picture` renders the picture above from the GDS.
 
+## Real-number model
+
+`model/eldrail.sv` models the regulator by its node equations: the pass device in the EKV form,
+the amplifier with its slew boost, the cascode and direct Miller paths, the FVF stage with the
+travel of x, the divider, white and flicker output noise from a fixed seed, and power-good with
+its hysteresis and delay. Its ports are vin, vref and iload (reals in), vout (real out) and pgood.
+The model bench (`benches/model/run.py`, bench `model`) fits its parameters at each corner from
+short runs of the blocks with the core extracted, runs its testbench in both simulators and
+compares the load-edge undershoot with the transistors'. The equations, the parameters and the
+block run behind each, and the model's figures beside the transistors' are in the datasheet.
+
 ## Tools
 
 The project needs:
@@ -185,7 +211,10 @@ The project needs:
 - ngspice 45 and the SKY130 PDK under `$PDK_ROOT` (sky130A).
 - Magic, whose sky130 device generators write the core's unit devices, and the KLayout Python
   module (`$PYTHON_EXE`) for the layout script and its picture.
-- GNU Make, and Python 3 with pytest for the measurement tests.
+- Icarus Verilog (`iverilog -g2012`, `vvp`) and Verilator 5 (`--binary --timing`) for the model.
+- GNU Make, and Python 3 with numpy (the model bench's fits and the noise spectrum) and pytest for
+  the tests. `make datasheet` and `make spectrum` also need matplotlib, which they install when it
+  is missing.
 
 ## Running
 
@@ -193,16 +222,23 @@ The main job powers up the whole regulator and steps its load, at typical, and p
 
     make main
 
-The tests check the measurement code in `benches/measure/` and the crossings table against inputs
-with known answers:
+The tests check the measurement code in `benches/measure/`, the model bench's fits, the noise
+spectrum, the datasheet's scripts and the crossings table against inputs with known answers:
 
     make test
 
-`make layout` draws the core into `build/gds/` and `make picture` renders its picture. `make
-signoff` runs the sign-off of the regulator, and `.ci/run` does what CI does: it installs what is
-missing, builds the layout, runs `signoff run` on each configuration, prints `signoff/pending` and
-runs the tests. `make crossings` runs each block's shortest bench at the crossings of the ranges
-outside CI and writes `doc/crossings.rst`.
+`make model` runs the model's self-checking testbench (`model/eldrail_tb.sv`) in Icarus and in
+Verilator with the typical parameters in `model/eldrail_typical.svh`. `make layout` draws the core
+into `build/gds/` and `make picture` renders its picture. `make signoff` runs the sign-off of the
+regulator, and `.ci/run` does what CI does: it installs what is missing, builds the layout, runs
+`make model` and `signoff run` on each configuration, prints `signoff/pending` and runs the tests.
+
+Longer runs are make targets outside CI. `make crossings` runs each block's shortest bench at the
+crossings of the ranges and writes `doc/crossings.rst`. `make datasheet` plots the datasheet's
+typical curves from the benches at typical (about 6 minutes), `make spectrum` plots the noise
+density of a 4 s record of the model beside the transistors' .noise curve, and `make
+characteristics RUN=build/signoff/eldrail COMMIT=hash` writes the datasheet's table from a sign-off
+run.
 
 ## Layout of the repository
 
@@ -210,8 +246,9 @@ outside CI and writes `doc/crossings.rst`.
 |---|---|
 | `spice/` | one subcircuit a block |
 | `layout/` | the core's layout script and its renderer |
-| `benches/` | ngspice testbenches; `benches/measure/` holds the shared measurement code |
+| `benches/` | ngspice testbenches; `benches/measure/` holds the shared measurement code and `benches/model/` the model bench |
+| `model/` | the real-number model, its testbench, its noise recorder and the typical parameters |
 | `signoff/` | the sign-off configurations of the regulator and the core, the locked limits and corners, and the pending list |
-| `sweeps/` | the crossings configuration, its script and the generator of `doc/crossings.rst` |
-| `tests/` | pytest tests of the measurement code and the crossings table, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | error budget, design review, design notes, the crossings record and the core's picture |
+| `sweeps/` | the crossings configuration, its script and the generator of `doc/crossings.rst`, and the datasheet's plot, table and spectrum scripts |
+| `tests/` | pytest tests of the measurement code, the model bench and the document scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | datasheet with its plots and table, error budget, design review, design notes, the crossings record and the core's picture |
