@@ -129,8 +129,8 @@ Real-number model
 
 ``model/eldrail.sv`` is a real-number SystemVerilog model of the regulator for use in a chip-level
 simulation. It runs in Icarus Verilog (``iverilog -g2012``) and in Verilator 5 (``--binary
---timing``), and both give the same figures to the last printed digit. Time is in ns
-(```timescale 1ns / 1ps``). At time zero the model starts at its operating point for the inputs it
+--timing``), and both give the same figures to the last printed digit. Its time unit is 1 ns, with
+a precision of 1 ps. At time zero the model starts at its operating point for the inputs it
 sees, so an instance powered from the start needs no settling time.
 
 .. list-table::
@@ -186,7 +186,7 @@ The model bench (``benches/model/run.py``, bench ``model`` of ``signoff/eldrail.
 parameters at each corner from short ngspice runs through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, with the core extracted, and writes them as ``eldrail_parameters.svh`` in its
 run folder. ``model/eldrail_typical.svh`` holds the set of the typical corner, as written by the
-bench, and ``make model`` uses it.
+bench in the CI run of commit bfcbf54, and ``make model`` uses it.
 
 .. list-table::
    :header-rows: 1
@@ -194,6 +194,8 @@ bench, and ``make model`` uses it.
 
    * - Parameters
      - Block run (``benches/model/``)
+   * - UT, VIN_REF
+     - the corner's temperature (kT/q) and supply
    * - RATIO, X_REF, VSG_LIGHT, VSG_HEAVY, GATE_REF
      - ``regulator.sp``: operating points of the regulator at 0.1 and 20 mA
    * - IS_PASS, VT_PASS, N_PASS, THETA_PASS, LAMBDA_PASS
