@@ -50,6 +50,10 @@ HOME, on 2026-12-21, which ran `make model`, `signoff run` on `signoff/eldrail.t
 `signoff/eldrail_core.toml`, and the tests, in 13 min 8 s of wall time on 8 cores (82.0
 CPU-minutes, user and system, for the whole of `.ci/run`). It ended in SIGNOFF OPEN for the
 regulator, with only pgood_fall_delay, ea_source and ea_sink open, and SIGNOFF PASS for the core.
+A later `.ci/run` on commit 06cf028, which changed documents and the model's testbench only, gave
+the same verdicts and took 15 min 25 s and 98.5 CPU-minutes. The benches themselves ran about a
+fifth slower in that run (the spec check took 738 s against 609 s), so the processor time of one
+run on this machine can move by that much.
 The corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C) and fast (ff,
 3.6 V, 85 C, low R and C); a row's `at` overrides the supply. Rows with mismatch use 30 fixed-seed
 samples and give mean and 3 sigma.
