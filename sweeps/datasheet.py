@@ -8,12 +8,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "benches" / "model"))
 from characteristics import load_config  # noqa: E402
+from run import SPICE_INIT as SPICEINIT  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "datasheet"
 TARGET = ROOT / "doc" / "datasheet"
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 WORKERS = 3
 MAX_BYTES = 100_000
 

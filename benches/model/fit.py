@@ -127,9 +127,7 @@ def admittance(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
 
 
-def fit_core(folder, g_out):
-    frequency, gate_from_out, _ = admittance(folder / "admittance_out.txt")
-    _, gate_from_gate, _ = admittance(folder / "admittance_gate.txt")
+def fit_core(frequency, gate_from_out, gate_from_gate, g_out):
     used = frequency >= 3e4
     s = 2j * np.pi * frequency[used]
     y_out = gate_from_out[used]
@@ -181,42 +179,43 @@ def parameters(folder, vdd, temp, regulator, blocks, core, pgood):
     found.update(IS_PASS=is_pass, VT_PASS=vt, N_PASS=n, THETA_PASS=theta, LAMBDA_PASS=lam, UT=ut)
     found["VSG_LIGHT"] = vdd - regulator["light_gate"]
     found["VSG_HEAVY"] = vdd - regulator["heavy_gate"]
+    wire = []
     for load_name in ("light", "heavy"):
         gate = abs(blocks[f"{load_name}_gate_current"]) / omega
         source = abs(blocks[f"{load_name}_source_current"]) / omega
         drain = abs(blocks[f"{load_name}_drain_current"]) / omega
         found[f"C_GS_{load_name.upper()}"] = source
         found[f"C_GD_{load_name.upper()}"] = drain
-        found[f"C_GATE_WIRE_{load_name.upper()}"] = gate - source - drain
-    found["C_GATE_WIRE"] = 0.5 * (found.pop("C_GATE_WIRE_LIGHT") + found.pop("C_GATE_WIRE_HEAVY"))
+        wire.append(gate - source - drain)
+    found["C_GATE_WIRE"] = 0.5 * (wire[0] + wire[1])
 
     # amplifier
-    transfer = load(folder / "transfer.txt", 2)
-    transfer = np.column_stack([transfer[:, 0] - regulator["light_fb"] + 1.2, transfer[:, 1]])
-    (offset, gm, tail, boost, onset, width), amp_rms = fit_amplifier(transfer)
+    (offset, gm, tail, boost, onset, width), amp_rms = fit_amplifier(load(folder / "transfer.txt", 2))
     frequency, from_fb, _ = admittance(folder / "admittance_fb.txt")
     _, from_gate, _ = admittance(folder / "admittance_gate.txt")
     _, from_vin, _ = admittance(folder / "admittance_vin.txt")
+    _, from_out, out_from_out = admittance(folder / "admittance_out.txt")
     g_out = -from_gate[0].real
     if g_out <= 0:
         raise FitError("amplifier output conductance is not positive")
+
+    # 3 dB point of the transconductance, between the last sample above it and the first below
     magnitude = np.abs(from_fb)
     below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]
     if len(below) == 0:
         raise FitError("amplifier transconductance does not fall by 3 dB below 100 MHz")
-    f_ea = np.exp(np.interp(np.log(magnitude[0] / np.sqrt(2)), np.log(magnitude[below[0]:below[0] - 2:-1]),
-                            np.log(frequency[below[0]:below[0] - 2:-1])))
-    found.update(E_OFFSET=offset + regulator["light_fb"] - 1.2, GM_EA=gm, I_TAIL=tail, I_BOOST=boost,
+    pair = [below[0], below[0] - 1]
+    f_ea = np.exp(np.interp(np.log(magnitude[0] / np.sqrt(2)), np.log(magnitude[pair]), np.log(frequency[pair])))
+    found.update(E_OFFSET=offset, GM_EA=gm, I_TAIL=tail, I_BOOST=boost,
                  E_BOOST=onset, W_BOOST=width, F_EA=f_ea, G_OUT=g_out,
                  GATE_REF=regulator["light_gate"], VIN_REF=vdd,
                  SUPPLY_SHARE=from_vin[0].real / g_out)
 
     # core admittances
-    (c_m, c_c, gm_casc, c_1, c_x, gm_5, g_x, c_ea), core_rms = fit_core(folder, g_out)
+    (c_m, c_c, gm_casc, c_1, c_x, gm_5, g_x, c_ea), core_rms = fit_core(frequency, from_out, from_gate, g_out)
     found.update(C_M=c_m, C_C=c_c, GM_CASC=gm_casc, C_1=c_1, C_X=c_x, GM_5=gm_5, G_X=g_x, C_EA=c_ea)
     # m5 is eight units of the replica m6, which shares the pin
     found["I_5"] = abs(core["core_vout_current"]) * 8 / 9
-    _, _, out_from_out = admittance(folder / "admittance_out.txt")
     low_capacitance = -out_from_out[0].imag / (2 * np.pi * frequency[0]) - c_c - c_m
     found["TAU_HOLD"] = max(low_capacitance / gm_5, 1e-7)
     found["X_REF"] = regulator["light_x"]

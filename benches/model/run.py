@@ -36,14 +36,13 @@ def figures(text):
 
 def run_deck(name, folder, values):
     deck = (HERE / name).read_text()
-    values = dict(values, VDD=os.environ["SIGNOFF_VDD"], HEADER=os.environ["SIGNOFF_HEADER"], NETLIST=os.environ["SIGNOFF_NETLIST"],
-                  ROOT=str(ROOT))
+    values = dict(values, VDD=os.environ["SIGNOFF_VDD"], HEADER=os.environ["SIGNOFF_HEADER"],
+                  NETLIST=os.environ["SIGNOFF_NETLIST"], ROOT=str(ROOT))
     for key, value in values.items():
         deck = deck.replace(f"@{key}@", str(value))
-    if "@" in re.sub(r"\$&", "", deck):
-        left = sorted(set(re.findall(r"@([A-Z_]+)@", deck)))
-        if left:
-            raise BenchError(f"{name}: no value for {', '.join(left)}")
+    left = sorted(set(re.findall(r"@([A-Z_]+)@", deck)))
+    if left:
+        raise BenchError(f"{name}: no value for {', '.join(left)}")
     path = folder / name
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
