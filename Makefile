@@ -21,7 +21,7 @@ build/netlists.ok: $(BLOCKS) $(BENCHES) $(CONFIG) signoff/eldrail.limits.toml si
 # drawn core, from magic's unit devices
 layout: build/gds/eldrail_core.gds
 
-build/gds/eldrail_core.gds: layout/eldrail_core.py spice/eldrail_core.spice spice/eldrail_ea.spice spice/eldrail_fvf.spice
+build/gds/eldrail_core.gds: layout/eldrail_core.py layout/units.py spice/eldrail_core.spice spice/eldrail_ea.spice spice/eldrail_fvf.spice
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/eldrail_core.py
 

@@ -1,9 +1,8 @@
 import math
-import os
-import re
-import subprocess
 
 import klayout.db as db
+
+from units import write_units
 
 # transistors: finger width, length, fingers
 TRANSISTORS = {
@@ -139,32 +138,22 @@ def flatten(subckts, name, nets):
 
 # unit cells from magic's own generators
 def draw_units(devices):
-    os.makedirs(UNITS, exist_ok=True)
-    cells = {}
-    script = ["proc unit {name device params} {",
-              "  load $name", "  box 0 0 0 0",
-              "  sky130::sky130_fd_pr__${device}_draw [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]",
-              "  gds write $name.gds", "}"]
+    cells, units = {}, {}
     for name, (width, length, _) in TRANSISTORS.items():
         kind = devices[name]["model"].split("__")[1]
         cell = f"eldrail_{kind[:4]}_w{width:g}_l{length:g}".replace(".", "p")
         cells[name] = cell
-        script.append(f"unit {cell} {kind} {{w {width} l {length} nf 1 guard 1}}")
+        units[cell] = (kind, {"w": width, "l": length, "nf": 1, "guard": 1})
     for name, (length, _) in RESISTORS.items():
         cell = f"eldrail_rhpo_l{length:g}".replace(".", "p")
         cells[name] = cell
-        script.append(f"unit {cell} res_high_po_0p35 {{w 0.35 l {length} guard 0}}")
+        units[cell] = ("res_high_po_0p35", {"w": 0.35, "l": length, "guard": 0})
     for name in CAPACITORS:
         side = devices[name]["params"]["w"]
         cell = f"eldrail_mim_{side:g}".replace(".", "p")
         cells[name] = cell
-        script.append(f"unit {cell} cap_mim_m3_1 {{w {side} l {side} ccov {MIM_CONTACT}}}")
-    script.append("quit -noprompt")
-    with open(f"{UNITS}/units.tcl", "w") as file:
-        file.write("\n".join(dict.fromkeys(script)) + "\n")
-    rcfile = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "units.tcl"],
-                   cwd=UNITS, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+        units[cell] = ("cap_mim_m3_1", {"w": side, "l": side, "ccov": MIM_CONTACT})
+    write_units(units, UNITS)
     return cells
 
 

@@ -1,0 +1,21 @@
+import os
+import subprocess
+
+RCFILE = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+# one gds a unit device, each written by magic's own generator for the kit
+def write_units(units, folder):
+    os.makedirs(folder, exist_ok=True)
+    script = ["proc unit {name device params} {",
+              "  load $name", "  box 0 0 0 0",
+              "  sky130::sky130_fd_pr__${device}_draw [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]",
+              "  gds write $name.gds", "}"]
+    for cell, (device, params) in units.items():
+        words = " ".join(f"{key} {value}" for key, value in params.items())
+        script.append(f"unit {cell} {device} {{{words}}}")
+    script.append("quit -noprompt")
+    with open(f"{folder}/units.tcl", "w") as file:
+        file.write("\n".join(script) + "\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", os.path.expandvars(RCFILE), "units.tcl"],
+                   cwd=folder, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
