@@ -11,7 +11,7 @@
 vsrc src 0 pwl(0 0 {ramp_us*1u} {vdd})
 rsrc src vin 10
 
-xdut vin 0 ib_ea ib_fvf ib_pg eldrail_bias
+xdut vin 0 ib_ea ib_fvf ib_pg ib_lim eldrail_bias
 
 * receiving diodes
 vea ib_ea ea 0
@@ -20,10 +20,12 @@ vpg ib_pg pg 0
 xload_ea ea ea 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_fvf fvf fvf 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_pg pg pg 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the limit's buffer tail, which sits near 0.3 V
+vlim ib_lim 0 0.3
 
 .control
 set num_threads=1
-save i(vsrc) i(vea) i(vfvf) i(vpg)
+save i(vsrc) i(vea) i(vfvf) i(vpg) i(vlim)
 save @m.xdut.xmsp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 let ramp_end = ramp_us*1e-6
@@ -34,6 +36,7 @@ tran 20n $&stop 0 100n uic
 meas tran ea_final find i(vea) at=$&stop
 meas tran fvf_final find i(vfvf) at=$&stop
 meas tran pg_final find i(vpg) at=$&stop
+meas tran lim_final find i(vlim) at=$&stop
 meas tran supply_final find i(vsrc) at=$&stop
 let startup = abs(@m.xdut.xmsp1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id])
 meas tran startup_final find startup at=$&stop
@@ -55,12 +58,14 @@ let settle_us = started*settle_us + (1 - started)*40
 let ib_ea_ua = ea_final*1e6
 let ib_fvf_ua = fvf_final*1e6
 let ib_pg_ua = pg_final*1e6
+let ib_lim_ua = lim_final*1e6
 let bias_supply_ua = -supply_final*1e6
 let startup_ua = abs(startup_final)*1e6
 echo "settle_us = $&settle_us"
 echo "ib_ea_ua = $&ib_ea_ua"
 echo "ib_fvf_ua = $&ib_fvf_ua"
 echo "ib_pg_ua = $&ib_pg_ua"
+echo "ib_lim_ua = $&ib_lim_ua"
 echo "bias_supply_ua = $&bias_supply_ua"
 echo "startup_ua = $&startup_ua"
 .endc

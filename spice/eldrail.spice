@@ -1,12 +1,14 @@
 .subckt eldrail vin vout vref pgood vss
-xloop vin vout vout vref pgood vss eldrail_open
+xloop vin vout vout sense sense vref pgood vss eldrail_open
 .ends eldrail
 
-* the regulator with the pass device's drain brought out, so the stability testbench can break the loop there
-.subckt eldrail_open vin vout drain vref pgood vss
-xbias vin_bias vss ib_ea ib_fvf ib_pg eldrail_bias
+* the regulator with the pass device's drain and the current limit's sense line brought out, so
+* testbenches can break the main loop or the limit's loop
+.subckt eldrail_open vin vout drain sense limit_sense vref pgood vss
+xbias vin_bias vss ib_ea ib_fvf ib_pg ib_lim eldrail_bias
 xcore vin_core vss vref_core fb vout_sense gate ib_ea ib_fvf eldrail_core
-xpass vin gate drain vss eldrail_pass
+xpass vin gate drain sense vss eldrail_pass
+xlimit vin_core vss vref_core vout limit_sense gate ib_lim eldrail_limit
 xdiv vout_sense vss fb pg_rise pg_fall eldrail_divider
 xpg vin_bias vss vref_core pg_rise pg_fall ib_pg pgood eldrail_pgood
 xcout vout vss eldrail_cout
@@ -32,4 +34,6 @@ cwire_pgood pgood vss 50f
 cwire_ibea ib_ea vss 30f
 cwire_ibfvf ib_fvf vss 30f
 cwire_ibpg ib_pg vss 30f
+cwire_iblim ib_lim vss 30f
+cwire_limit_sense sense vss 50f
 .ends eldrail_open

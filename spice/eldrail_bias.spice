@@ -1,4 +1,4 @@
-.subckt eldrail_bias vin vss ib_ea ib_fvf ib_pg
+.subckt eldrail_bias vin vss ib_ea ib_fvf ib_pg ib_lim
 
 * pmos mirror
 * w/l 0.35 keeps the mirror in strong inversion for a low drain sensitivity, and leaves xmn2 0.19 V at 1.7 V, ss, -40 C
@@ -26,6 +26,8 @@ xmpea1 ib_ea pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=10 ad=1.015 as=1
 xmpea2 ib_ea pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=10 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xmpfvf ib_fvf pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=10 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xmppg ib_pg pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=10 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* a copy of xmn1 sinks the current limit's buffer tail
+xmnlim ib_lim ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * start-up
 * twelve 20 um channels in series keep the running draw under 0.1 uA at 3.6 V, ff, 85 C
