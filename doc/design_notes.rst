@@ -685,3 +685,18 @@ Noise plots after other analyses
 In one ngspice run the plots are numbered across analyses, so a noise analysis after an operating
 point and an ac analysis made the plots noise3 and noise4, and the deck's ``setplot noise1`` found
 nothing. The model bench runs the noise analysis first in its deck.
+
+Current limit sense ratio and gain
+----------------------------------
+
+The first current limit tripped on 275 copies of a w=1 reference diode with a 60/1 um cascode on the
+sense drain and a current gain of one half from the sense finger's excess to the gate. The output
+short drew 58.8 mA at typical against 30 to 60 mA (short, typical, schematic). Three things added
+up. The sink ran at 333 times the 1.12 uA reference instead of 275, because the 1 um diode sits on
+the narrow-width side of the model. The sense finger passed 1/127 of the pass current, because the
+cascode held its drain at 1.96 V, so it saw 1.64 V across its channel against the pass device's
+3.54 V. And the amplifier sinks about 40 uA from the gate in a short, which took 84 uA of excess
+sense current, or 8.4 mA of output, at a gain of one half. The sink is now 256 units of the w=2
+reference diode, the cascode is 120/0.5 um, and the gain is one. The short draws 38.0, 40.6 and
+45.6 mA at slow, typical and fast (short, schematic), and 41.2 mA at typical with the core
+extracted.

@@ -5,7 +5,9 @@
 vpass_in pass_in 0 dc {vdd} ac 0
 vpass_gate pass_gate 0 dc @LIGHT_GATE@ ac 1
 vpass_out pass_out 0 dc 1.8 ac 0
-xpass pass_in pass_gate pass_out 0 eldrail_pass
+* the sense finger's current leaves through the limit, not the output
+vpass_sense pass_sense 0 dc 1.8
+xpass pass_in pass_gate pass_out pass_sense 0 eldrail_pass
 
 vcout cout 0 dc 1.8 ac 1
 xcout cout 0 eldrail_cout
