@@ -54,10 +54,11 @@ echo "release_settle_us = $&release_settle_us"
 meas tran pg_short_max max v(pgood) from=20u to=31u
 let pg_low_in_short = pg_short_max lt 0.9
 echo "pg_low_in_short = $&pg_low_in_short"
-let after_short = (time gt 20u)*(time lt 59u)
-let rises_sig = v(pgood)*after_short
+let rises_sig = v(pgood)
 let rises_level = 0.9
-.include measure/rises.inc
+let rises_from = 20u
+let rises_to = 59u
+.include measure/rises_between.inc
 let pg_rises_after_short = rises_count
 echo "pg_rises_after_short = $&pg_rises_after_short"
 

@@ -56,6 +56,35 @@ def test_rises_missing_signal_fails(deck):
     assert has_error(output)
 
 
+# upward crossings inside a window
+
+@pytest.mark.parametrize("window, count", [(("4u", "20u"), 3), (("0", "20u"), 4), (("0", "4u"), 1), (("7u", "10u"), 0)])
+def test_rises_between_counts_pulses_in_window(deck, window, count):
+    # pulses rise at 1, 6, 11 and 16 us and stay high for 2 us
+    start, stop = window
+    output, figures = deck("rises_between_known.sp", [("let rises_from = 4u", f"let rises_from = {start}"),
+                                                      ("let rises_to = 20u", f"let rises_to = {stop}")])
+    assert not has_error(output)
+    assert figures["rises_count"] == count
+
+
+def test_rises_between_ignores_a_high_window_start(deck):
+    # the window opens at 6.5 us, while the second pulse is high
+    output, figures = deck("rises_between_known.sp", [("let rises_from = 4u", "let rises_from = 6.5u")])
+    assert figures["rises_count"] == 2
+
+
+def test_rises_between_empty_window_counts_nothing(deck):
+    output, figures = deck("rises_between_known.sp", [("let rises_from = 4u", "let rises_from = 15u"),
+                                                      ("let rises_to = 20u", "let rises_to = 5u")])
+    assert figures["rises_count"] == 0
+
+
+def test_rises_between_missing_window_fails(deck):
+    output, figures = deck("rises_between_known.sp", [("let rises_from = 4u", "let rises_start = 4u")])
+    assert has_error(output)
+
+
 # loop margins by Tian's method
 
 def margins(poles):
