@@ -18,16 +18,24 @@ build/netlists.ok: $(BLOCKS) $(BENCHES) $(CONFIG) signoff/eldrail.limits.toml si
 	$(SIGNOFF) validate $(CONFIG)
 	@touch $@
 
-# drawn core, from magic's unit devices
-layout: build/gds/eldrail_core.gds
+# drawn blocks, from magic's unit devices
+layout: build/gds/eldrail_core.gds build/gds/eldrail_cout.gds build/gds/eldrail_divider.gds
 
 build/gds/eldrail_core.gds: layout/eldrail_core.py layout/units.py spice/eldrail_core.spice spice/eldrail_ea.spice spice/eldrail_fvf.spice
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/eldrail_core.py
 
-picture: doc/eldrail_core_layout.png
+build/gds/eldrail_cout.gds: layout/eldrail_cout.py layout/units.py spice/eldrail_cout.spice
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/eldrail_cout.py
 
-doc/eldrail_core_layout.png: build/gds/eldrail_core.gds layout/render.py
+build/gds/eldrail_divider.gds: layout/eldrail_divider.py layout/units.py spice/eldrail_divider.spice
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/eldrail_divider.py
+
+picture: doc/eldrail_core_layout.png doc/eldrail_cout_layout.png doc/eldrail_divider_layout.png
+
+doc/eldrail_%_layout.png: build/gds/eldrail_%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
 # the whole regulator at typical: power-up and the load step

@@ -1,20 +1,6 @@
 .subckt eldrail_cout vout vss
 * load capacitor
-* 16 units of 56 x 56 um at 2 fF/um2 give 100 pF
-xc1 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc3 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc4 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc5 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc6 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc7 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc8 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc9 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc10 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc11 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc12 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc13 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc14 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc15 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-xc16 vout vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+* 56 units of 29.72 um make 100 pF at the typical cap corner, area and edge together (88 pF at low,
+* 112.5 pF at high). The drawn mim stops at 30 um a side, and 8 columns of 7 keep the array square
+xc vout vss sky130_fd_pr__cap_mim_m3_1 w=29.72 l=29.72 m=56
 .ends eldrail_cout

@@ -1,0 +1,165 @@
+import numpy as np
+
+import klayout.db as db
+
+from units import write_units
+
+SCHEMATIC = "spice/eldrail_cout.spice"
+UNITS = "build/gds/units"
+OUT = "build/gds/eldrail_cout.gds"
+COLUMNS = 8
+
+# magic counts the top contact's met4 over the bottom plate as wiring (84 aF/um2), so the contact
+# covers 30% of the plate: about 14 fF a unit, against 0.06 ohm more than a full contact
+CONTACT = 20
+
+# drawing rules in use
+GAP = 1.2
+BUS = 16.0
+BUS_GAP = 2.0
+SKIRT = 16.0
+
+# typical sheet and via resistances of the kit's rescap parameters (rm3, rm4 in ohm a square,
+# rcvia3 in ohm a via)
+RM3 = 0.047
+RM4 = 0.047
+RCVIA3 = 3.41
+
+MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+MET3_LABEL, MET4_LABEL = (70, 5), (71, 5)
+
+
+def read_units():
+    for line in open(SCHEMATIC):
+        words = line.split()
+        if words and words[0].startswith("x") and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+            params = dict(word.split("=") for word in words[4:])
+            return float(params["w"]), int(params["m"])
+
+
+class Array:
+    def __init__(self, side, count):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("eldrail_cout")
+        self.rows = count // COLUMNS
+        assert self.rows * COLUMNS == count
+        self.unit = self.load(side)
+
+    def load(self, side):
+        name = f"eldrail_mim_{side:g}_c{CONTACT}".replace(".", "p")
+        write_units({name: ("cap_mim_m3_1", {"w": side, "l": side, "ccov": CONTACT})}, UNITS)
+        self.layout.read(f"{UNITS}/{name}.gds")
+        return self.layout.cell(name)
+
+    def shapes(self, layer):
+        region = db.Region(self.unit.begin_shapes_rec(self.layout.layer(*layer))).merged()
+        return [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
+
+    def box(self, layer, left, bottom, right, top):
+        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
+
+    def draw(self):
+        plate = self.shapes(MET3)[0]
+        contact = min(self.shapes(MET4), key=lambda shape: shape.left)
+        self.vias = sum(1 for via in self.shapes(VIA3) if contact.contains(via.center()))
+        self.pitch = db.DVector(plate.width() + GAP, plate.height() + GAP)
+        self.size = (COLUMNS * self.pitch.x - GAP, self.rows * self.pitch.y - GAP)
+        width, height = self.size
+
+        # units, with the bottom plates joined into one met3 sheet that leaves at the upper edge
+        for column in range(COLUMNS):
+            for row in range(self.rows):
+                x, y = column * self.pitch.x - plate.left, row * self.pitch.y - plate.bottom
+                self.top.insert(db.DCellInstArray(self.unit.cell_index(), db.DTrans(x, y)))
+        self.box(MET3, 0, 0, width, height + SKIRT)
+
+        # top plates strapped column by column down to a met4 bus along the lower edge, which has
+        # no met3 under it
+        self.strap = contact.width()
+        self.columns = [column * self.pitch.x + contact.center().x - plate.left for column in range(COLUMNS)]
+        self.contact_y = contact.center().y - plate.bottom
+        bus_top = -BUS_GAP
+        for x in self.columns:
+            self.box(MET4, x - self.strap / 2, bus_top - BUS, x + self.strap / 2,
+                     (self.rows - 1) * self.pitch.y + contact.top - plate.bottom)
+        self.box(MET4, 0, bus_top - BUS, width, bus_top)
+
+        # pins halfway along their edges
+        self.label(MET4_LABEL, "vout", width / 2, bus_top - BUS / 2)
+        self.label(MET3_LABEL, "vss", width / 2, height + SKIRT / 2)
+        self.layout.write(OUT)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*layer)).insert(db.DText(text, db.DTrans(x, y)))
+
+    # series resistance at low frequency: every unit draws 1/n of the current, and the pin's drop
+    # to each unit, weighted by that share, is the resistance in series with the whole array
+    def network(self, edges, pin):
+        nodes = sorted({name for edge in edges for name in edge[:2]} - {pin}, key=str)
+        index = {name: position for position, name in enumerate(nodes)}
+        conductance = np.zeros((len(nodes), len(nodes)))
+        for first, second, ohms in edges:
+            for name, other in ((first, second), (second, first)):
+                if name != pin:
+                    conductance[index[name], index[name]] += 1 / ohms
+                    if other != pin:
+                        conductance[index[name], index[other]] -= 1 / ohms
+        share = np.array([1.0 if isinstance(name[0], int) else 0.0 for name in nodes])
+        share /= share.sum()
+        return float(share @ np.linalg.solve(conductance, share))
+
+    def resistance(self):
+        width, height = self.size
+        middle = COLUMNS // 2
+
+        # vout: column straps into the bus, pin halfway along it
+        edges = []
+        for column in range(COLUMNS):
+            for row in range(self.rows - 1):
+                edges.append(((column, row), (column, row + 1), RM4 * self.pitch.y / self.strap))
+            run = self.contact_y + BUS_GAP + BUS / 2
+            edges.append(((column, 0), ("bus", column), RM4 * run / self.strap))
+        for column in range(COLUMNS - 1):
+            ohms = RM4 * self.pitch.x / BUS
+            if column == middle - 1:
+                edges += [(("bus", column), "pin", ohms / 2), ("pin", ("bus", column + 1), ohms / 2)]
+            else:
+                edges.append((("bus", column), ("bus", column + 1), ohms))
+        strap = self.network(edges, "pin")
+        via = RCVIA3 / self.vias / (COLUMNS * self.rows)
+
+        # vss: the met3 sheet as a grid of cells a unit each, and the skirt above it
+        edges = []
+        for column in range(COLUMNS):
+            for row in range(self.rows):
+                if column + 1 < COLUMNS:
+                    edges.append(((column, row), (column + 1, row), RM3 * self.pitch.x / self.pitch.y))
+                if row + 1 < self.rows:
+                    edges.append(((column, row), (column, row + 1), RM3 * self.pitch.y / self.pitch.x))
+            run = (self.pitch.y + SKIRT) / 2
+            edges.append(((column, self.rows - 1), ("skirt", column), RM3 * run / self.pitch.x))
+        for column in range(COLUMNS - 1):
+            ohms = RM3 * self.pitch.x / SKIRT
+            if column == middle - 1:
+                edges += [(("skirt", column), "pin", ohms / 2), ("pin", ("skirt", column + 1), ohms / 2)]
+            else:
+                edges.append((("skirt", column), ("skirt", column + 1), ohms))
+        sheet = self.network(edges, "pin")
+        return strap, via, sheet
+
+
+def main():
+    side, count = read_units()
+    array = Array(side, count)
+    array.draw()
+    strap, via, sheet = array.resistance()
+    width, height = array.size
+    print(f"eldrail_cout: {count} units of {side:g} um, {width:.1f} x {height:.1f} um of plates")
+    print(f"series resistance {1000 * (strap + via + sheet):.1f} mohm: vout straps {1000 * strap:.1f}, "
+          f"top contacts {1000 * via:.2f} ({array.vias} vias a unit), vss sheet {1000 * sheet:.1f}")
+    print(f"rm4 {RM4}, rm3 {RM3} ohm/sq, rcvia3 {RCVIA3} ohm, typical, from the kit's rescap parameters")
+
+
+if __name__ == "__main__":
+    main()
