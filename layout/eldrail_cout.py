@@ -9,8 +9,9 @@ UNITS = "build/gds/units"
 OUT = "build/gds/eldrail_cout.gds"
 COLUMNS = 8
 
-# magic counts the top contact's met4 over the bottom plate as wiring (84 aF/um2), so the contact
-# covers 30% of the plate: about 14 fF a unit, against 0.06 ohm more than a full contact
+# magic counts the top contacts' met4 over the bottom plate as wiring to vss, 1.1 pF with the
+# contacts on a fifth of each plate and 1.5 pF on 30%, and the high cap corner leaves the array
+# under 2.5 pF for wiring, so the contacts stay narrow (percent)
 CONTACT = 20
 
 # drawing rules in use
@@ -25,7 +26,7 @@ RM3 = 0.047
 RM4 = 0.047
 RCVIA3 = 3.41
 
-MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+MET3, VIA3, MET4 = (70, 20), (70, 44), (71, 20)
 MET3_LABEL, MET4_LABEL = (70, 5), (71, 5)
 
 
