@@ -685,3 +685,37 @@ Noise plots after other analyses
 In one ngspice run the plots are numbered across analyses, so a noise analysis after an operating
 point and an ac analysis made the plots noise3 and noise4, and the deck's ``setplot noise1`` found
 nothing. The model bench runs the noise analysis first in its deck.
+
+Fall tap half a unit lower
+--------------------------
+
+On the 10 us power-down ramp the comparator's delay reads the fall about 10 mV below its static
+threshold. With the pg_fall tap at unit 80 the 30-sample reading's mean was 1.6108, 1.6118 and
+1.6100 V (typical, slow, fast), and mean - 3 sigma was 1.5977 V at fast, 2.7 mV inside
+pgood_fall_threshold. The tap now sits at unit 79.5, between two halves of unit 80 that are drawn
+like those of unit 76, so the static fall is 1.2 x 108 / 79.5 = 1.630 V. pgood_block reads it as
+1.6305, 1.6313 and 1.6295 V against 1.6203, 1.6211 and 1.6194 V before. On the ramp the mean is
+1.6200, 1.6212 and 1.6187 V, which the own row pgood_fall_centred holds within 4 mV of 1.620 V,
+and pgood_fall_threshold spans 1.6098 to 1.6309 V as mean - 3 and mean + 3 sigma, which leaves
+14.8 and 14.1 mV. Its sigma also fell, from 4.0 to 3.0 mV at typical, for a reason that was not
+looked into. The rise moved by less than 2 mV (pgood_rise_threshold_mismatch 1.7466 V at slow as
+mean + 3 sigma, against 1.7472 V). pgood_block's fall delay is counted from the output crossing
+1.620 V, which the tap now precedes, so it fell from 29.9 to 32.3 ns to 26.3 to 28.8 ns, while the
+comparator's own delay from the tap stayed at 23.5 to 24.2 ns and pgood_fall_delay stays open.
+
+The figures after the change are from ``signoff sim signoff/eldrail.toml power --corner
+typical,slow,fast -j 2`` (30 samples) on commit 84a2d6a and from pgood_block at the same corners on
+b36fa55, with the core, the divider and the load capacitor extracted (pgood_block has the divider
+alone extracted). The figures before are from the same commands on ee89d89, with the core alone
+extracted.
+
+Crossed tap tracks in the first divider drawing
+-----------------------------------------------
+
+The first drawing of the divider brought fb and pg_rise out on two met2 tracks of one channel, and
+fb took the track nearest the row. fb's track runs on past its joint to the feedforward capacitor,
+so the stub of pg_rise, which joins the string further left, crossed it and shorted the two ports
+(lvs and pex of ``signoff run signoff/eldrail_divider.toml``). The joints also lay on a 2.5 nm grid,
+which the KLayout deck refused as off-grid and oversized vias. In a channel the tap nearest the
+left edge now takes the track nearest the row and fb the track farthest from it, and every
+coordinate is snapped to 5 nm. The drawing then passed DRC and LVS.
