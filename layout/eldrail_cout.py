@@ -1,5 +1,3 @@
-import numpy as np
-
 import klayout.db as db
 
 from units import write_units
@@ -94,59 +92,48 @@ class Array:
     def label(self, layer, text, x, y):
         self.top.shapes(self.layout.layer(*layer)).insert(db.DText(text, db.DTrans(x, y)))
 
-    # series resistance at low frequency: every unit draws 1/n of the current, and the pin's drop
-    # to each unit, weighted by that share, is the resistance in series with the whole array
-    def network(self, edges, pin):
-        nodes = sorted({name for edge in edges for name in edge[:2]} - {pin}, key=str)
-        index = {name: position for position, name in enumerate(nodes)}
-        conductance = np.zeros((len(nodes), len(nodes)))
-        for first, second, ohms in edges:
-            for name, other in ((first, second), (second, first)):
-                if name != pin:
-                    conductance[index[name], index[name]] += 1 / ohms
-                    if other != pin:
-                        conductance[index[name], index[other]] -= 1 / ohms
-        share = np.array([1.0 if isinstance(name[0], int) else 0.0 for name in nodes])
-        share /= share.sum()
-        return float(share @ np.linalg.solve(conductance, share))
+    # series resistance at low frequency: every unit draws 1/n of the current, so each wire of a tree
+    # that feeds k units adds its resistance times (k/n)^2. Each edge is (node, node nearer the pin)
+    def tree(self, edges):
+        parent = {node: (upper, ohms) for node, upper, ohms in edges}
+        carried = dict.fromkeys(parent, 0.0)
+        units = [node for node in parent if isinstance(node[0], int)]
+        for unit in units:
+            node = unit
+            while node in parent:
+                carried[node] += 1 / len(units)
+                node = parent[node][0]
+        return sum(ohms * carried[node] ** 2 for node, (_, ohms) in parent.items())
+
+    def bus(self, name, ohms):
+        middle = COLUMNS // 2
+        edges = []
+        for column in range(COLUMNS):
+            toward = column + 1 if column < middle - 1 else column - 1 if column > middle else None
+            edges.append(((name, column), (name, toward) if toward is not None else "pin",
+                          ohms if toward is not None else ohms / 2))
+        return edges
 
     def resistance(self):
-        width, height = self.size
-        middle = COLUMNS // 2
-
-        # vout: column straps into the bus, pin halfway along it
-        edges = []
+        # vout: each column strap down to the bus, the bus to the pin halfway along it
+        edges = self.bus("bus", RM4 * self.pitch.x / BUS)
         for column in range(COLUMNS):
-            for row in range(self.rows - 1):
-                edges.append(((column, row), (column, row + 1), RM4 * self.pitch.y / self.strap))
+            for row in range(1, self.rows):
+                edges.append(((column, row), (column, row - 1), RM4 * self.pitch.y / self.strap))
             run = self.contact_y + BUS_GAP + BUS / 2
             edges.append(((column, 0), ("bus", column), RM4 * run / self.strap))
-        for column in range(COLUMNS - 1):
-            ohms = RM4 * self.pitch.x / BUS
-            if column == middle - 1:
-                edges += [(("bus", column), "pin", ohms / 2), ("pin", ("bus", column + 1), ohms / 2)]
-            else:
-                edges.append((("bus", column), ("bus", column + 1), ohms))
-        strap = self.network(edges, "pin")
+        strap = self.tree(edges)
         via = RCVIA3 / self.vias / (COLUMNS * self.rows)
 
-        # vss: the met3 sheet as a grid of cells a unit each, and the skirt above it
-        edges = []
+        # vss: the met3 sheet as one strip a column up to the skirt, which drops the sideways paths
+        # and so reads high
+        edges = self.bus("skirt", RM3 * self.pitch.x / SKIRT)
         for column in range(COLUMNS):
-            for row in range(self.rows):
-                if column + 1 < COLUMNS:
-                    edges.append(((column, row), (column + 1, row), RM3 * self.pitch.x / self.pitch.y))
-                if row + 1 < self.rows:
-                    edges.append(((column, row), (column, row + 1), RM3 * self.pitch.y / self.pitch.x))
+            for row in range(self.rows - 1):
+                edges.append(((column, row), (column, row + 1), RM3 * self.pitch.y / self.pitch.x))
             run = (self.pitch.y + SKIRT) / 2
             edges.append(((column, self.rows - 1), ("skirt", column), RM3 * run / self.pitch.x))
-        for column in range(COLUMNS - 1):
-            ohms = RM3 * self.pitch.x / SKIRT
-            if column == middle - 1:
-                edges += [(("skirt", column), "pin", ohms / 2), ("pin", ("skirt", column + 1), ohms / 2)]
-            else:
-                edges.append((("skirt", column), ("skirt", column + 1), ohms))
-        sheet = self.network(edges, "pin")
+        sheet = self.tree(edges)
         return strap, via, sheet
 
 
