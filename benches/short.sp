@@ -10,7 +10,7 @@ rref vref_src vref 10k
 * the limit's sense line runs through a tian probe, so the limit's own loop can be broken at ac
 xdut vin vout vout sense limit_sense vref pgood 0 eldrail_open
 vprobe sense limit_sense dc 0 ac 0
-iprobe 0 limit_sense dc 0 ac 0
+iprobe 0 sense dc 0 ac 0
 
 * 20 mA at 1.8 V
 rload vout 0 90

@@ -734,3 +734,34 @@ so the stub of pg_rise, which joins the string further left, crossed it and shor
 which the KLayout deck refused as off-grid and oversized vias. In a channel the tap nearest the
 left edge now takes the track nearest the row and fb the track farthest from it, and every
 coordinate is snapped to 5 nm. The drawing then passed DRC and LVS.
+
+Current limit onset with the output in regulation
+-------------------------------------------------
+
+With the sink at 256 units, a review of the limit found it acting at 27.3, 26.3 and 25.3 mA with the
+output in regulation at slow and 3.6 V, at -40, 27 and 85 C, where the short drew 41 mA. With the
+output held at 1.8 V the cascode puts the sense drain at vout, so the finger reads its full 1/100
+share. In a short the drain cannot follow vout below about a threshold above ground, the finger sees
+2.1 V across its channel against the pass device's 3.6 V, and it reads low. No row saw the onset,
+because load_margin runs at 2.1 V, where the old gate clamp acts first. A new bench, limit, reads the
+output's fall from 20 to 24 mA at 3.6 V and the dc current into a 1 ohm short. The sink went to 300
+units of a longer (w=2 l=8) reference diode and the gain into the gate to 1.5. The onset at slow and
+3.6 V is now about 28.9 and 28.4 mA at -40 and 85 C (read between 4 mA steps), and over 30
+mismatch samples at slow and 85 C it stays above 24.9 mA, with the output's fall at 24 mA under
+0.003%. The dc short current spans 39.5 to 54.3 mA over 30 samples at slow and fast, each at -40
+and 85 C (limit, schematic, 3.6 V).
+
+A bug in the first version of that bench read the fall at 28 mA instead of 24 mA, after its sweep
+step was widened from 2 to 4 mA and the vector index was left as it was. The bench now finds the two
+loads by value.
+
+Tian probe of the limit loop
+----------------------------
+
+The first short bench injected the loop-break current on the limit's side of the probe source and
+read the voltage on the other side, so its phase margin read 103 to 112 deg at 1.3 to 1.5 GHz
+whatever the circuit did, the same at the short and at the overload. With the injection on the node
+that is read, as in the stability bench, the margin at a current gain of one was 83 to 84 deg at the
+short and 111 to 121 deg at the overload, crossing near 22 and 7.5 MHz (review runs, schematic,
+3.6 V). At the gain of 1.5 now used it is 67.9, 70.8 and 69.0 deg at the short and 111.5, 121.6 and
+110.5 deg at the overload, at typical, slow and fast (short, schematic, 3.6 V).

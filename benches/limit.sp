@@ -1,0 +1,40 @@
+* eldrail current limit: where it starts to act on a regulated output, and the current into a short
+.include ../spice/eldrail.spice
+.param vdd=3.6
+
+vsup vsup 0 {vdd}
+rsup vsup vin 0.5
+vref0 vref_src 0 1.2
+rref vref_src vref 10k
+
+xdut vin vout vref pgood 0 eldrail
+iload vout 0 dc 20m
+rshort vout 0 1e12
+
+.control
+set num_threads=1
+save v(vout) i(vsup)
+
+* loads past the largest, 4 mA apart: signoff's hspice mode solves each point of a dc sweep from scratch
+dc iload 20m 32m 4m
+meas dc vout_20ma find v(vout) at=20m
+meas dc vout_24ma find v(vout) at=24m
+let drop_24ma_pct = (vout_20ma - vout_24ma)/vout_20ma*100
+echo "drop_24ma_pct = $&drop_24ma_pct"
+let vout_edge = 0.99*vout_20ma
+* printed only where the output falls 1% inside the sweep
+let onset = 0
+meas dc onset when v(vout)=$&vout_edge fall=1
+if onset gt 0
+  let limit_onset_ma = onset*1000
+  echo "limit_onset_ma = $&limit_onset_ma"
+end
+
+* the output shorted through 1 ohm
+alter iload dc = 0
+alter rshort = 1
+op
+let short_dc_ma = -i(vsup)*1000
+echo "short_dc_ma = $&short_dc_ma"
+.endc
+.end
