@@ -3,18 +3,22 @@ xea vin vss fb vref gate casc ib_ea eldrail_ea
 xfvf vout vss x ib_fvf eldrail_fvf
 
 * coupling capacitor c1
-* bottom plate on the gate keeps x light. 1.5 pF, because x is ground-referred and every pF
-* from the gate to a quiet node costs supply rejection at 100 kHz
-xc1 x gate sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+* bottom plate on the gate keeps x light. 0.7 pF puts its corner with x's 30 kohm above the 4 MHz
+* crossover at 0.1 mA. Beyond that corner c1 passes m5's current into the gate as a plain
+* transconductance, which costs phase margin, and every pF from the gate to a quiet node costs
+* supply rejection at 100 kHz
+xc1 x gate sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * cascode miller capacitor
-* 5 pF from vout into the output cascode source, scaled with the amplifier's transconductance
-* to hold the phase margin at 0.1 mA. Three units, because the drawn mim stops at 30 um a side
-xcc vout casc sky130_fd_pr__cap_mim_m3_1 w=28.79 l=28.79 m=3
+* 6 pF from vout into the output cascode source, scaled with the amplifier's transconductance
+* to hold the phase margin at 0.1 mA at the fast corner. Four units, because the drawn mim stops
+* at 30 um a side
+xcc vout casc sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31 m=4
 
 * direct miller capacitor
-* 1 pF carries the phase lead past the cascode's pole at 20 mA, where the crossover is near 30 MHz
-xcm vout gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* 1.7 pF carries the phase lead past the cascode's and the mirror's poles, near 4 MHz at 0.1 mA
+* and 40 MHz at 20 mA. It ties the gate to a quiet node as c1 does
+xcm vout gate sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * gate clamp
 * a w=1 copy of the pass device feeds a sink of ten times ib_ea, about 20 uA (14 uA at slow). Any
