@@ -685,3 +685,115 @@ Noise plots after other analyses
 In one ngspice run the plots are numbered across analyses, so a noise analysis after an operating
 point and an ac analysis made the plots noise3 and noise4, and the deck's ``setplot noise1`` found
 nothing. The model bench runs the noise analysis first in its deck.
+
+Light-load margin for the drawn blocks
+--------------------------------------
+
+The extracted core gave 47.2, 47.4 and 47.7 degrees of phase margin at 0.1 mA (stability, typical,
+slow and fast, commit ee89d89). That met the specification's 45 degrees, but left nothing for the
+gate wiring of the pass device, the bias and the comparator, which are still to be drawn. The own
+rows phase_margin_light_design (52 degrees at every corner) and phase_margin_light_mismatch
+(50 degrees at mean - 3 sigma of 30 samples, typical) now hold that margin.
+
+The loop crossed at 4.3 to 4.5 MHz, where its phase already fell with frequency, and the phase
+peaked at only 53 to 54 degrees near 2 MHz (typical). C1 with the 30 kohm at x had its corner near
+3 MHz at 1.5 pF. Above that corner C1 passes M5's current into the gate as a plain transconductance,
+which adds to the amplifier's and gives no lead. Above about 5 MHz the Cc path loses its lead to the
+poles at casc and at the nmos mirror, and the 1 pF direct Miller capacitor Cm was too small to carry
+the lead past them.
+
+Each change below was made alone, on the schematic of ee89d89, in signoff's stability, psrr and
+noise decks run by ngspice with the value edited. The margin and crossover are at typical, the
+rejection at 100 kHz at slow and the noise at fast.
+
+==========================  ===========  ===============  ===========  ==============
+change                      pm (deg)     crossover (MHz)  psrr (dB)    noise (uVrms)
+==========================  ===========  ===============  ===========  ==============
+none                        48.2         4.59             29.99        30.5
+tail 13 uA                  51.6         4.54             28.47        33.8
+tail 17 uA                  45.0         4.63             31.36        28.2
+C1 2.5 pF                   45.4         4.65             not run      not run
+C1 1.0 pF                   50.9         4.44             31.40        30.5
+C1 0.7 pF                   52.2         4.25             32.34        30.5
+Cm 1.7 pF                   50.8         4.39             not run      not run
+Cm 2.0 pF                   51.9         4.31             27.79        30.5
+Cm 3.0 pF                   55.0         4.12             26.03        30.5
+Cc 6 pF                     48.6         4.86             not run      not run
+2 pF from the gate to vin   47.0         3.70             not run      not run
+nmos mirror 160/2 um        48.8         4.78             not run      not run
+four of the eight M5 units  46.9         4.12             not run      not run
+rs doubled                  43.8         4.78             not run      not run
+rs halved                   49.2         4.40             not run      not run
+==========================  ===========  ===============  ===========  ==============
+
+A smaller C1 raises both the margin and the rejection, and a larger Cm raises the margin at the
+cost of rejection, so the two were moved together. The tail stays at 15 uA, because the gain at the
+top of the swing has only 0.65 dB to spare at fast (ea_block). The smaller mirror raised the output
+noise at fast to 35.2 uVrms (with C1 at 0.7 pF and Cm at 1.6 pF), and was not kept.
+
+With C1 at 0.7 pF and Cm at 1.6 pF the margin was 55.7, 54.2 and 51.8 degrees on the schematic
+(slow, typical and fast, same decks), short at fast even before extraction. At the fast corner the
+bias current, and with it the amplifier's transconductance, is about a third higher, so the lead
+starts later and the phase still rises through the crossover. Cc went from 5 to 6 pF (four units of
+27.31 um), which lifts the crossover at fast towards the phase peak. On the schematic that gave
+55.1, 54.9 and 53.9 degrees, with 30.33 dB at 100 kHz at slow. C1 is now 0.7 pF (18.5 um), Cm
+1.7 pF (29 um) and Cc 6 pF.
+
+Figures of the extracted core before (ee89d89) and after (513e68e), from ``signoff sim
+signoff/eldrail.toml BENCH --corner CORNER`` at typical, slow and fast:
+
+==================================  ======================  ======================
+figure                              before                  after
+==================================  ======================  ======================
+pm_light_deg                        47.21, 47.40, 47.69     55.47, 55.35, 54.54
+fc_light_hz (MHz)                   4.38, 4.48, 4.31        4.18, 4.41, 3.98
+gm_light_db                         50.85, 51.13, 50.41     47.40, 47.73, 46.93
+pm_heavy_deg                        63.81, 104.87, 62.88    72.98, 109.50, 70.80
+gm_heavy_db                         45.97, 46.29, 46.12     41.90, 42.45, 42.00
+servo_pm_deg                        103.78, 104.44, 103.96  112.40, 109.06, 117.43
+psrr f100k_db (2.4 V)               32.04, 29.94, 34.36     32.43, 30.32, 34.74
+noise vout_uvrms                    29.08, 26.46, 30.40     29.02, 26.39, 30.34
+==================================  ======================  ======================
+
+With 30 samples at typical (``signoff sim signoff/eldrail.toml stability --corner typical``,
+513e68e) the light-load margin spans 54.50 to 56.65 degrees with a sigma of 0.56 degrees, and reads
+53.87 degrees at mean - 3 sigma.
+
+The other benches were rerun on the extracted core at the three corners without mismatch (513e68e).
+The load-step undershoot is 97.7, 84.1 and 110.2 mV and the overshoot 107.0, 106.4 and 112.1 mV
+(typical, slow and fast). The dip after the falling edge at fast grew to 17.9 mV, from 7.9 mV in
+the README's results run. Settling takes
+1.26 us at most, the steps after power-up deviate by 110.6 mV at most, the power-up overshoot is
+57.6, 64.0 and 65.1 mV with power-good rising once at 1.735, 1.737 and 1.732 V, and the restart
+overshoot is 50.8, 34.6 and 63.7 mV with two rises. The capacitors carry no dc current, so dc,
+load_margin, function, ea_block, ea_dc and the ground current (109.64 uA at typical, iq) read as
+before. core_gain reads 66.5, 65.3 and 64.4 dB (``signoff run signoff/eldrail_core.toml``, which
+passes DRC, LVS and its layout fault). The smallest rejection over frequency, which is not a row,
+fell from 2.52 to 2.27 dB at slow (psrr, worst_db), because Cm ties the gate to the output above
+the crossover.
+
+Each further 0.5 pF on the gate costs about 0.3 degrees at typical and 0.8 degrees at fast (the
+extracted stability deck of 513e68e with cwire_gate raised from 0.2 to 0.7 and 1.2 pF, run by
+ngspice), so the drawn pass device can add about 1.5 pF before the fast corner reaches 52 degrees.
+At 1 and 5 mA, where no row looks, the margin rose from 49.5 to 53.3 degrees and from 54.6 to
+61.6 degrees (the same deck with the load changed, typical).
+
+Core admittance fit with the new capacitors
+-------------------------------------------
+
+With the new capacitors the model bench stops before the model runs: ``fit_core`` in
+``benches/model/fit.py`` returns a negative C_X and GM_5 (``signoff sim signoff/eldrail.toml model
+--corner typical``, extracted core, 513e68e's circuit). The rows model_undershoot_agreement and
+model_simulator_agreement then give no value. The slow and fast corners were not run with the fit
+as it stands. The fit frees all eight parameters, and GM_5 reaches the gate admittance only as a
+small part of its real part above the corner of C1, beside GM_CASC and poles that the fitted form
+does not hold. On the schematic core deck the fit fails with Cc at 6 pF alone or with C1 at 0.7 pF
+alone, and passes with Cm at 1.7 pF alone.
+
+On a copy of 513e68e in which ``fit_core`` holds C_M, C_C and C_1 at their drawn values (1.68, 5.97
+and 0.685 pF) and fits the other five as logarithms, the model bench gave an undershoot error of
+1.47, 9.15 and 7.68 mV (typical, slow and fast) against 20 mV, and no difference between Icarus and
+Verilator. This fit drives C_X to nearly zero and puts GM_5 near 80 uS, for the capacitors of
+ee89d89 as for the new ones (typical, from the admittances of both model bench runs). The drawn values
+must come from the netlist for such a fit to follow the cap corners, and the fit is not changed in
+this commit, so both model rows stay without a value until it is.
