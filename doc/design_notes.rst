@@ -877,3 +877,13 @@ Verilator. This fit drives C_X to nearly zero and puts GM_5 near 80 uS, for the 
 ee89d89 as for the new ones (typical, from the admittances of both model bench runs). The drawn values
 must come from the netlist for such a fit to follow the cap corners, and the fit is not changed in
 this commit, so both model rows stay without a value until it is.
+
+Core admittance fit with the capacitors held
+--------------------------------------------
+
+The model bench now holds C_M, C_C and C_1 at the capacitance of the schematic's mim capacitors,
+each copied into the core deck with its drawn size and read at 1 MHz at the corner's own cap
+parameters, and fits the other five parameters of the core's admittances as logarithms. The model
+bench then ran again, with an undershoot error of 7.17 mV at typical and no difference between
+Icarus and Verilator (``signoff sim signoff/eldrail.toml model --corner typical``, core, divider and
+load capacitor extracted).

@@ -116,3 +116,51 @@ def test_simulator_difference_needs_every_figure():
     del partial["pg_rise_v"]
     with pytest.raises(KeyError):
         run.simulator_difference(partial, figures())
+
+
+# core admittances with the drawn capacitors held
+
+def core_admittances(c_m, c_c, gm_casc, c_1, c_x, gm_5, g_x, c_ea, g_out=2e-7):
+    frequency = np.logspace(2, 8, 61)
+    s = 2j * np.pi * frequency
+    from_out = s * c_m + s * c_c * gm_casc / (gm_casc + s * c_c) + s * c_1 * gm_5 / (g_x + s * (c_1 + c_x))
+    from_gate = -(g_out + s * (c_ea + c_m) + s * c_1 * (g_x + s * c_x) / (g_x + s * (c_1 + c_x)))
+    return frequency, from_out, from_gate, g_out
+
+
+def test_core_parameters_come_back_with_the_capacitors_held():
+    known = (1.7e-12, 6e-12, 400e-6, 0.7e-12, 0.2e-12, 80e-6, 30e-6, 0.6e-12)
+    frequency, from_out, from_gate, g_out = core_admittances(*known)
+    found, rms = fit.fit_core(frequency, from_out, from_gate, g_out, [known[0], known[1], known[3]])
+    assert rms < 1e-3
+    for got, want in zip(found, known):
+        assert got == pytest.approx(want, rel=0.02)
+
+
+def test_core_fit_refuses_a_capacitance_that_is_not_positive():
+    frequency, from_out, from_gate, g_out = core_admittances(1.7e-12, 6e-12, 400e-6, 0.7e-12, 0.2e-12,
+                                                             80e-6, 30e-6, 0.6e-12)
+    with pytest.raises(fit.FitError):
+        fit.fit_core(frequency, from_out, from_gate, g_out, [1.7e-12, -6e-12, 0.7e-12])
+    with pytest.raises(fit.FitError):
+        fit.fit_core(frequency, from_out, from_gate, g_out, [1.7e-12, float("nan"), 0.7e-12])
+
+
+def test_mim_copies_take_the_schematic_sizes(tmp_path):
+    schematic = tmp_path / "core.spice"
+    schematic.write_text(".subckt core a b c\n* coupling\nxc1 x gate sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5\n"
+                         "xcc vout casc sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31 m=4\n.ends core\n")
+    lines = run.mim_copies(schematic, {"xcc": "cc", "xc1": "c1"}).splitlines()
+    assert "xmim_cc mim_cc 0 sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31 m=4" in lines
+    assert "xmim_c1 mim_c1 0 sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5" in lines
+    assert "vmim_cc mim_cc 0 dc 0 ac 1" in lines
+
+
+def test_mim_copies_fail_on_a_missing_or_wrong_device(tmp_path):
+    schematic = tmp_path / "core.spice"
+    schematic.write_text("xc1 x gate sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5\n"
+                         "xcm vout gate sky130_fd_pr__res_high_po w=0.35 l=10\n")
+    with pytest.raises(run.BenchError):
+        run.mim_copies(schematic, {"xcc": "cc"})
+    with pytest.raises(run.BenchError):
+        run.mim_copies(schematic, {"xcm": "cm"})

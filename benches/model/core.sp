@@ -12,12 +12,24 @@ vfb fb 0 dc @LIGHT_FB@ ac 0
 vvout vout 0 dc @LIGHT_VOUT@ ac 0
 vgate gate 0 dc @LIGHT_GATE@ ac 0
 
+* copies of the core's coupling and compensation capacitors, with the schematic's sizes
+@MIM_COPIES@
+
 .control
 set num_threads=1
 set wr_singlescale
 op
 let core_vout_current = i(vvout)
 echo "core_vout_current = $&core_vout_current"
+
+* their capacitance at this corner
+ac lin 1 1meg 1meg
+let cm_capacitance = abs(imag(i(vmim_cm)))/(2*pi*1e6)
+let cc_capacitance = abs(imag(i(vmim_cc)))/(2*pi*1e6)
+let c1_capacitance = abs(imag(i(vmim_c1)))/(2*pi*1e6)
+echo "cm_capacitance = $&cm_capacitance"
+echo "cc_capacitance = $&cc_capacitance"
+echo "c1_capacitance = $&c1_capacitance"
 
 * admittances into the gate and vout pins, one port driven at a time
 alter vfb ac=1

@@ -127,29 +127,35 @@ def admittance(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
 
 
-def fit_core(frequency, gate_from_out, gate_from_gate, g_out):
+def fit_core(frequency, gate_from_out, gate_from_gate, g_out, drawn):
+    """drawn: the capacitances C_M, C_C and C_1 of the core's mim capacitors at the corner, which the
+    fit holds, because with all eight free it traded them against GM_5 and C_X."""
+    c_m, c_c, c_1 = drawn
+    if not all(np.isfinite(drawn)) or min(drawn) <= 0:
+        raise FitError(f"core admittances: drawn capacitances {drawn} are not positive")
     used = frequency >= 3e4
     s = 2j * np.pi * frequency[used]
     y_out = gate_from_out[used]
     y_gate = gate_from_gate[used]
 
     def local(p, s):
-        c_m, c_c, gm_casc, c_1, c_x, gm_5, g_x, c_ea = p
+        gm_casc, c_x, gm_5, g_x, c_ea = p
         return (s * c_m + s * c_c * gm_casc / (gm_casc + s * c_c) + s * c_1 * gm_5 / (g_x + s * (c_1 + c_x)),
                 -(g_out + s * (c_ea + c_m) + s * c_1 * (g_x + s * c_x) / (g_x + s * (c_1 + c_x))))
 
-    def residual(p):
-        model_out, model_gate = local(p, s)
+    # the five free parameters are fitted as logarithms, so they stay positive
+    def residual(q):
+        model_out, model_gate = local(np.exp(q), s)
         parts = [(model_out - y_out) / np.abs(y_out), (model_gate - y_gate) / np.abs(y_gate)]
         return np.concatenate([np.concatenate([part.real, part.imag]) for part in parts])
 
-    start = [1e-12, 5e-12, 300e-6, 1.5e-12, 0.3e-12, 50e-6, 33e-6, 0.5e-12]
-    scale = [1e-12, 1e-12, 1e-4, 1e-12, 1e-13, 1e-5, 1e-5, 1e-13]
-    p, cost = levenberg_marquardt(residual, start, scale, iterations=400)
+    start = np.log([300e-6, 0.3e-12, 50e-6, 33e-6, 0.5e-12])
+    q, cost = levenberg_marquardt(residual, start, [1, 1, 1, 1, 1], iterations=400)
     rms = np.sqrt(cost / (4 * len(s)))
-    if np.any(np.asarray(p) <= 0) or rms > 0.2:
-        raise FitError(f"core admittances: fit error {rms:.3f}, parameters {p}")
-    return p, rms
+    if not np.isfinite(rms) or rms > 0.2:
+        raise FitError(f"core admittances: fit error {rms:.3f}, parameters {np.exp(q)}")
+    gm_casc, c_x, gm_5, g_x, c_ea = np.exp(q)
+    return (c_m, c_c, gm_casc, c_1, c_x, gm_5, g_x, c_ea), rms
 
 
 def fit_noise(noise):
@@ -212,7 +218,9 @@ def parameters(folder, vdd, temp, regulator, blocks, core, pgood):
                  SUPPLY_SHARE=from_vin[0].real / g_out)
 
     # core admittances
-    (c_m, c_c, gm_casc, c_1, c_x, gm_5, g_x, c_ea), core_rms = fit_core(frequency, from_out, from_gate, g_out)
+    drawn = [core[f"{name}_capacitance"] for name in ("cm", "cc", "c1")]
+    (c_m, c_c, gm_casc, c_1, c_x, gm_5, g_x, c_ea), core_rms = fit_core(frequency, from_out, from_gate, g_out,
+                                                                        drawn)
     found.update(C_M=c_m, C_C=c_c, GM_CASC=gm_casc, C_1=c_1, C_X=c_x, GM_5=gm_5, G_X=g_x, C_EA=c_ea)
     # m5 is eight units of the replica m6, which shares the pin
     found["I_5"] = abs(core["core_vout_current"]) * 8 / 9

@@ -55,6 +55,25 @@ def run_deck(name, folder, values):
     return figures(log)
 
 
+def mim_copies(schematic, names):
+    """Deck lines that copy the named mim capacitors of a schematic, each driven alone by an ac source."""
+    lines = []
+    found = {}
+    for line in schematic.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in names:
+            if words[3] != "sky130_fd_pr__cap_mim_m3_1":
+                raise BenchError(f"{schematic}: {words[0]} is not a mim capacitor")
+            found[words[0]] = " ".join(word for word in words[4:] if "=" in word)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{schematic}: no {', '.join(missing)}")
+    for name, label in names.items():
+        lines.append(f"vmim_{label} mim_{label} 0 dc 0 ac 1")
+        lines.append(f"xmim_{label} mim_{label} 0 sky130_fd_pr__cap_mim_m3_1 {found[name]}")
+    return "\n".join(lines)
+
+
 def need(found, names, deck):
     missing = [name for name in names if name not in found or not np.isfinite(found[name])]
     if missing:
@@ -111,10 +130,11 @@ def main():
                    "light_drain_current", "heavy_gate_current", "heavy_source_current",
                    "heavy_drain_current", "cout_current"], "blocks.sp")
     fb = regulator["light_fb"]
+    copies = mim_copies(ROOT / "spice" / "eldrail_core.spice", {"xcm": "cm", "xcc": "cc", "xc1": "c1"})
     core = need(run_deck("core.sp", folder, {"LIGHT_FB": fb, "LIGHT_VOUT": regulator["light_vout"],
-                                             "LIGHT_GATE": regulator["light_gate"],
+                                             "LIGHT_GATE": regulator["light_gate"], "MIM_COPIES": copies,
                                              "FB_LOW": f"{fb - 0.3:.4f}", "FB_HIGH": f"{fb + 0.3:.4f}"}),
-                ["core_vout_current"], "core.sp")
+                ["core_vout_current", "cm_capacitance", "cc_capacitance", "c1_capacitance"], "core.sp")
     pgood = need(run_deck("pgood.sp", folder, {}), ["pg_rise_v", "pg_fall_v", "pg_delay_ns"],
                  "pgood.sp")
 
