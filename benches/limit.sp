@@ -21,6 +21,11 @@ meas dc vout_20ma find v(vout) at=20m
 meas dc vout_24ma find v(vout) at=24m
 let drop_24ma_pct = (vout_20ma - vout_24ma)/vout_20ma*100
 echo "drop_24ma_pct = $&drop_24ma_pct"
+
+* ground current at full load, the sense finger's share of the load included
+meas dc supply_20ma find i(vsup) at=20m
+let ground_20ma_ua = (-supply_20ma - 20m)*1e6
+echo "ground_20ma_ua = $&ground_20ma_ua"
 let vout_edge = 0.99*vout_20ma
 * printed only where the output falls 1% inside the sweep
 let onset = 0
