@@ -18,16 +18,23 @@ build/netlists.ok: $(BLOCKS) $(BENCHES) $(CONFIG) signoff/eldrail.limits.toml si
 	$(SIGNOFF) validate $(CONFIG)
 	@touch $@
 
-# drawn core, from magic's unit devices
-layout: build/gds/eldrail_core.gds
+# drawn core and pass device, from magic's unit devices
+layout: build/gds/eldrail_core.gds build/gds/eldrail_pass.gds
 
 build/gds/eldrail_core.gds: layout/eldrail_core.py layout/units.py spice/eldrail_core.spice spice/eldrail_ea.spice spice/eldrail_fvf.spice
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/eldrail_core.py
 
-picture: doc/eldrail_core_layout.png
+build/gds/eldrail_pass.gds: layout/eldrail_pass.py layout/units.py spice/eldrail_pass.spice spice/eldrail.spice
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/eldrail_pass.py
+
+picture: doc/eldrail_core_layout.png doc/eldrail_pass_layout.png
 
 doc/eldrail_core_layout.png: build/gds/eldrail_core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
+doc/eldrail_pass_layout.png: build/gds/eldrail_pass.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
 # the whole regulator at typical: power-up and the load step

@@ -6,7 +6,8 @@ xloop vin vout vout vref pgood vss eldrail_open
 .subckt eldrail_open vin vout drain vref pgood vss
 xbias vin_bias vss ib_ea ib_fvf ib_pg eldrail_bias
 xcore vin_core vss vref_core fb vout_sense gate ib_ea ib_fvf eldrail_core
-xpass vin gate drain vss eldrail_pass
+* the sense port joins the pass drain, so the sense finger works as one more pass finger
+xpass vin_pass gate pass_drain pass_drain vss eldrail_pass
 xdiv vout_sense vss fb pg_rise pg_fall eldrail_divider
 xpg vin_bias vss vref_core pg_rise pg_fall ib_pg pgood eldrail_pgood
 xcout vout vss eldrail_cout
@@ -15,6 +16,11 @@ xcout vout vss eldrail_cout
 * the quiet blocks take vin on their own met3 run, away from the pass device's 20 mA
 rvin_core vin vin_core sky130_fd_pr__res_generic_m3 w=2 l=200
 rvin_bias vin vin_bias sky130_fd_pr__res_generic_m3 w=2 l=300
+
+* pass device straps
+* extraction keeps no wire resistance, so layout/eldrail_pass.py computes them from the drawing
+rstrap_source vin vin_pass sky130_fd_pr__res_generic_m4 w=10 l=6.51
+rstrap_drain pass_drain drain sky130_fd_pr__res_generic_m4 w=10 l=7.91
 
 * output sense
 * the divider and the fvf sense vout at the load capacitor, not at the pass device
