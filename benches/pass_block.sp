@@ -1,9 +1,9 @@
 * eldrail_pass block testbench: drop at 20 mA with the gate at 0.35 V, and the sense finger's share
 .include ../spice/eldrail_pass.spice
-.param vdd=3.3 supply={vdd}
+.param vdd=3.3
 
 * pass device at the corner's supply, gate at the amplifier's lowest swing
-vsupply supply 0 {supply}
+vsupply supply 0 {vdd}
 rstrap_source supply vin_pass sky130_fd_pr__res_generic_m4 w=10 l=6.51
 vgate gate_drive 0 0.35
 rgate gate_drive gate 10k

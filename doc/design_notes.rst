@@ -685,3 +685,33 @@ Noise plots after other analyses
 In one ngspice run the plots are numbered across analyses, so a noise analysis after an operating
 point and an ac analysis made the plots noise3 and noise4, and the deck's ``setplot noise1`` found
 nothing. The model bench runs the noise analysis first in its deck.
+
+Latch-up reach of the pass fingers
+----------------------------------
+
+The pass device was first drawn as two rows, each a single unit of 50 fingers of 30/0.5 um
+between two dummies. Magic's rules found 34 places where the p diffusion lay more than 15 um from
+an n tap (LU.3, ``signoff run signoff/eldrail_pass.toml --only drc,lvs``). The middle of a 30 um
+finger is about 15.9 um from the ring at the finger's ends, so only the fingers within 15 um of
+the ring's sides were covered. The KLayout deck has no such rule. Each row is now two units of 26
+and 24 fingers, which puts every finger within 11.7 um of a ring side. Both counts are even, so
+every unit begins and ends with a source strip and its dummies have all their terminals on vin.
+
+Dummy beside the sense drain
+----------------------------
+
+The sense finger shares its diffusion with a dummy on each side. The dummy on its drain side first
+had its gate on vin like the array's dummies, with both of its strips on sense. LVS counted it as a
+third pfet, from sense to sense with its gate on vin, because only dummies whose terminals all sit
+on one net are dropped. Its gate is now tied to sense as well, so it stays off and LVS drops it.
+
+Spacing rules in the pass straps
+--------------------------------
+
+Once LVS matched, three rules still failed in the same run. The source and drain bands on met3 are
+wider than 3 um, and such metal needs 0.4 um of spacing, so the 0.3 um gap between the bands broke
+met3.3d (520 places in Magic, 2 in KLayout). The gap is now 0.4 um. Where four unit rings meet,
+the n implants of the tap bridges left a gap under 0.38 um (nsdm.1, one place in KLayout), and
+the rows are now bridged over their whole width. At the corners of the substrate ring the contacts
+had 0.03 um of met1 on two adjacent sides (m1.5 and met1.5). The ring's met1 is now as wide as its
+tap, and its contacts stop 0.3 um short of the corners. Both decks are clean.
