@@ -19,11 +19,15 @@ build/netlists.ok: $(BLOCKS) $(BENCHES) $(CONFIG) signoff/eldrail.limits.toml si
 	@touch $@
 
 # drawn blocks, from magic's unit devices
-layout: build/gds/eldrail_core.gds build/gds/eldrail_cout.gds build/gds/eldrail_divider.gds
+layout: build/gds/eldrail_core.gds build/gds/eldrail_pass.gds build/gds/eldrail_cout.gds build/gds/eldrail_divider.gds
 
 build/gds/eldrail_core.gds: layout/eldrail_core.py layout/units.py spice/eldrail_core.spice spice/eldrail_ea.spice spice/eldrail_fvf.spice
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/eldrail_core.py
+
+build/gds/eldrail_pass.gds: layout/eldrail_pass.py layout/units.py spice/eldrail_pass.spice spice/eldrail.spice benches/pass_block.sp
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/eldrail_pass.py
 
 build/gds/eldrail_cout.gds: layout/eldrail_cout.py layout/units.py spice/eldrail_cout.spice
 	@mkdir -p build/gds
@@ -33,7 +37,7 @@ build/gds/eldrail_divider.gds: layout/eldrail_divider.py layout/units.py spice/e
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/eldrail_divider.py
 
-picture: doc/eldrail_core_layout.png doc/eldrail_cout_layout.png doc/eldrail_divider_layout.png
+picture: doc/eldrail_core_layout.png doc/eldrail_pass_layout.png doc/eldrail_cout_layout.png doc/eldrail_divider_layout.png
 
 doc/eldrail_%_layout.png: build/gds/eldrail_%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
