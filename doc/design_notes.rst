@@ -917,3 +917,19 @@ the n implants of the tap bridges left a gap under 0.38 um (nsdm.1, one place in
 the rows are now bridged over their whole width. At the corners of the substrate ring the contacts
 had 0.03 um of met1 on two adjacent sides (m1.5 and met1.5). The ring's met1 is now as wide as its
 tap, and its contacts stop 0.3 um short of the corners. Both decks are clean.
+
+Current limit armed before its reference at power-up
+----------------------------------------------------
+
+The first sign-off run with the current limit missed pgood_rises_once and restart_pgood_rises_twice
+at fast: power-good rose twice on the power-up ramp, and the output fell to 1.28 V near the end of
+the ramp (dip_after_1v70_mv 417 mV, power, fast, CI run of 433f6e2). The limit's sink was 300
+copies of the reference diode, about 14 pF of gate, which the 1.2 uA reference charged at about
+0.1 V/us. Until it got there the sink was weak, so the sense finger's share of the 20 mA load and of
+the output's charging current counted as excess, and the limit pulled the gate up. The sense
+current now goes into an nmos diode, a quarter of it is mirrored onto a compare node, and a pmos
+copy of the reference source (75 units) feeds the trip current into that node. The buffer's
+compensation capacitor ties its output to vss instead of vin, so on a ramp the trip source starts
+wide open and the limit arms from above. The power bench then read no dip and one rise at every
+corner, and power_cycle two rises (power and power_cycle, typical, slow and fast, no mismatch,
+extracted blocks). The onset and the short moved by less than 1 mA (limit, schematic, 3.6 V).

@@ -40,8 +40,8 @@ def source(bench):
     if bench in BLOCK_BENCHES:
         return "schematic, block alone"
     if bench == "model":
-        return "model and extracted core"
-    return "extracted core"
+        return "model and extracted blocks"
+    return "extracted blocks"
 
 
 def read_values(path):

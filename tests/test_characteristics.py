@@ -39,7 +39,7 @@ def test_known_answer(tmp_path, order):
     settling = rows["settling"]
     assert (settling["min"], settling["typ"], settling["max"]) == ("0.65", "0.95", "1.25")
     assert settling["limit"] == "3 us or less"
-    assert settling["source"] == "extracted core"
+    assert settling["source"] == "extracted blocks"
     assert settling["run"] == "CI abc1234, step"
 
     offset = rows["offset"]
@@ -62,7 +62,7 @@ def test_sources():
     rows = rows_of(CASES / "values.csv")
     assert rows["gain"]["source"] == "schematic, block alone"
     assert rows["startup"]["source"] == "schematic, block alone"
-    assert rows["agreement"]["source"] == "model and extracted core"
+    assert rows["agreement"]["source"] == "model and extracted blocks"
 
 
 def test_counts_and_exact_limit():
