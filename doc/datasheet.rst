@@ -7,31 +7,36 @@ output noise matters most. The loop is a gate-coupled flipped voltage follower (
 transistor M5 senses the output, and C1 couples its drain x onto the gate of the pass device, so a
 fast local path acts on the gate inside the error amplifier's own loop. The 100 pF load capacitor
 is on chip, and no external capacitor is needed. The 1.2 V reference comes from outside through
-10 kohm. A comparator with hysteresis drives the power-good output.
+10 kohm. A comparator with hysteresis drives the power-good output, and a current limit holds the
+output current near 45 mA into a short.
 
 The blocks are built from g5v0d10v5 transistors, res_high_po and cap_mim_m3_1. The core (amplifier, FVF
-stage, C1, Cc, Cm and the gate clamp) is drawn. The other blocks are schematics joined by wire loads
-estimated in ``spice/eldrail.spice``.
+stage, C1, Cc, Cm and the gate clamp), the pass device, the load capacitor and the divider are
+drawn. The bias, the current limit and the comparator are schematics, joined to the drawn blocks by
+wire loads estimated in ``spice/eldrail.spice``, where the pass device's straps are lumped
+resistors computed from its drawing.
 
 Block diagram
 -------------
 
 ::
 
-    vin ──┬───────────────┬─────────────────────────────────┬──────────────┐
-          │               │                                 │ source       │
-     eldrail_bias    ╔════╧═══ eldrail_core (drawn) ════════╧═╗     eldrail_pgood ── pgood
-     beta multiplier ║ eldrail_ea ── out ─────────┬── gate ════╬══▶ eldrail_pass     ▲ ▲
-     + start-up ─ib─▶║  casc ── Cc ── vout   C1 ──┘  Cm ── vout║       │ drain      │ │
-                     ║ eldrail_fvf ── x (M5, M24, servo)       ║       ├── vout     │ │
-    vref ── 10k ────▶║ gate clamp, start-up pull-downs         ║       └── eldrail_cout (100 pF)
-    (bench)          ╚════ fb ▲ ═══════════════════════════════╝                    │ │
-                              └── eldrail_divider ◀── vout (Cff to fb)              │ │
-                                  pg_rise ──────────────────────────────────────────┘ │
-                                  pg_fall ────────────────────────────────────────────┘
+    vin ──┬──────────────┬─────────────────────────────────┬───────────┐
+          │              │                                 │           │ source
+     eldrail_bias   ╔════╧═══ eldrail_core (drawn) ════════╧═╗  ╔═ eldrail_pass (drawn) ═╗
+     beta multiplier║ eldrail_ea ── out ─────────┬── gate ════╬══╬▶ 100 fingers, drain ───╬──┬── vout
+     + start-up ─ib▶║  casc ── Cc ── vout   C1 ──┘  Cm ── vout║  ║  sense finger ─┐       ║  │
+          │         ║ eldrail_fvf ── x (M5, M24, servo)       ║  ╚════════════════╪═══════╝  │
+    vref ─┼─ 10k ──▶║ gate clamp, start-up pull-downs         ║   eldrail_limit ◀─┘ sense    │
+    (bench)         ╚════ fb ▲ ═══════════════════════════════╝   trip from vref, pull ─▶ gate
+          │                  │  ╔═ eldrail_divider (drawn) ═╗                               │
+          │                  └──╢ fb   pg_rise   pg_fall    ╟◀── vout (Cff to fb) ──────────┤
+          │                     ╚═══════╤════════╤══════════╝   ╔═ eldrail_cout (drawn) ═╗   │
+          └─ eldrail_pgood ◀────────────┴────────┘               ║ 100 pF mim array       ╟◀──┘
+               └── pgood                                         ╚════════════════════════╝
 
-The double frame is the drawn core ``eldrail_core``. The 10 kohm reference resistor is outside the
-regulator and is placed in every testbench.
+Double frames mark the drawn blocks. The 10 kohm reference resistor is outside the regulator and is
+placed in every testbench.
 
 Pins
 ----
@@ -53,6 +58,8 @@ The top level is the subcircuit ``eldrail`` in ``spice/eldrail.spice``.
      - output
      - 1.8 V for loads of 0.1 to 20 mA to vss. The 100 pF load capacitor is inside. No external
        capacitor is needed, and none was simulated.
+       A short to vss draws 44 to 48 mA at 3.6 V, and the output returns without overshoot beyond
+       1.85 V when the short is released (Current limit).
    * - vref
      - input
      - 1.2 V from a source of 10 kohm. The pin drives MOS gates only, so it draws no dc current.
@@ -111,18 +118,77 @@ corner's figure for each of them.
 
 The source column says what was simulated:
 
-- "Extracted core" is the whole regulator with ``eldrail_core`` extracted from its layout
-  (capacitance only) and every other block a schematic. signoff's own table says "schematic" for
-  these runs, because the other blocks have no layout.
+- "Extracted blocks" is the whole regulator with the core, the pass device, the load capacitor
+  and the divider extracted from their layouts (capacitance only), the pass device's straps as
+  lumped resistors, and the bias, the current limit and the comparator as schematics. signoff's
+  own table says "schematic" for these runs, because three blocks have no layout.
 - "Schematic, block alone" is a testbench of one block: the amplifier (ea_block, ea_dc), the
   divider with the comparator (pgood_block) or the bias (bias_start).
-- "Model and extracted core" compares the real-number model with the transistors.
+- "Model and extracted blocks" compares the real-number model with the transistors.
 
 A row without a figure in the run is listed as not measured. The table does not judge the rows.
 The verdict of the run is in its ``report.json``, and the rows still open are listed in
 ``signoff/pending``.
 
 .. include:: datasheet_characteristics.rst
+
+Current limit
+-------------
+
+A sense finger beside the pass array, the same 30/0.5 um as each of its 100 fingers, carries 1/100
+of the pass current. With the output in regulation a cascode biased from a replica diode on vout
+holds the finger's drain at vout, so it sees the pass device's own voltages. The limit compares the
+finger's current with a trip current copied from 1.2 V of vref across 1 Mohm of res_high_po, and
+mirrors any excess with a gain of 1.5 into the pass gate. In a short the finger's drain cannot
+follow the output below about a threshold, so the finger reads low and the current settles about
+1.5 times above the onset with the output in regulation. In dropout at low input the finger also
+reads low, and the core's gate clamp sets the load margin. The figures below are from the results
+run (CI run of commit 73266e1) with the input at 3.6 V and the drawn blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - figure
+     - slow
+     - typical
+     - fast
+   * - current from the input with the output shorted through 1 ohm beside a 90 ohm load (mA)
+     - 43.7
+     - 44.7
+     - 47.7
+   * - current into a 20 ohm overload (mA)
+     - 40.4
+     - 41.2
+     - 43.7
+   * - output peak after the short is released in 1 us (V)
+     - 1.803
+     - 1.813
+     - 1.844
+   * - settling within 1% after the release (us)
+     - 0.75
+     - 0.60
+     - 0.74
+   * - limit loop phase margin in the short and in the overload (deg)
+     - 67.0, 114.4
+     - 66.5, 109.7
+     - 68.7, 108.4
+   * - output fall from 20 to 24 mA at -40 and 85 C (%)
+     - 0.0013, 0.0016
+     - 0.0012, 0.0016
+     - 0.0011, 0.0015
+   * - ground current at 20 mA at -40 and 85 C (uA)
+     - 346, 375
+     - 357, 389
+     - 373, 411
+
+The ground current at 20 mA includes the sense finger's 1% of the load, which flows to vss. The
+specification's ground current is taken at 0.1 mA, where the finger carries 1 uA. Power-good falls
+during the short and rises once after its release. The short is released by a conductance that
+falls six decades in 1 us. With 30 mismatch samples at slow and 3.6 V the output falls by 0.0014%
+at most from 20 to 24 mA. In a run of the limit bench with every block a schematic, on the circuit
+of commit 73266e1, the dc current into the short spread from 38.9 to 55.1 mA over 30 samples at
+slow and fast, each at -40 and 85 C.
 
 Real-number model
 -----------------
@@ -184,9 +250,10 @@ Parameters
 
 The model bench (``benches/model/run.py``, bench ``model`` of ``signoff/eldrail.toml``) sets the
 parameters at each corner from short ngspice runs through ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``, with the core extracted, and writes them as ``eldrail_parameters.svh`` in its
-run folder. ``model/eldrail_typical.svh`` holds the set of the typical corner, as written by the
-bench in the CI run of commit bfcbf54, and ``make model`` uses it.
+``$SIGNOFF_NETLIST``, with the drawn blocks extracted, and writes them as ``eldrail_parameters.svh``
+in its run folder. ``model/eldrail_typical.svh`` holds the set of the typical corner, as written by
+the bench in the CI run of commit 73266e1, and ``make model`` uses it. The model does not cover the
+current limit.
 
 .. list-table::
    :header-rows: 1
@@ -210,9 +277,11 @@ bench in the CI run of commit bfcbf54, and ``make model`` uses it.
      - ``core.sp``: gate current of the core against fb, the gate held at its 0.1 mA voltage
    * - F_EA, G_OUT, SUPPLY_SHARE
      - ``core.sp``: admittances from fb, the gate and vin into the gate pin
-   * - C_M, C_C, GM_CASC, C_1, C_X, GM_5, G_X, C_EA
+   * - C_M, C_C, C_1
+     - ``core.sp``: copies of the core's three mim capacitors with the schematic's sizes, at 1 MHz
+   * - GM_CASC, C_X, GM_5, G_X, C_EA
      - ``core.sp``: admittances from vout and from the gate into the gate pin, fitted from 30 kHz to
-       100 MHz
+       100 MHz with C_M, C_C and C_1 held
    * - I_5, TAU_HOLD
      - ``core.sp``: current and low-frequency admittance of the core's vout pin (M5 is eight of
        the nine replica units that share the pin)
@@ -245,13 +314,14 @@ The model bench prints each figure of the model (from Icarus) beside the same fi
 transistors, and the two sign-off rows judge the load-edge undershoot (model_undershoot_agreement,
 at most 20 mV) and the largest difference between Icarus and Verilator (model_simulator_agreement,
 an own row, at most 1 mV). The transistor figures come from ``regulator.sp`` (the whole regulator
-with the core extracted) and from ``pgood.sp`` (divider and comparator alone, static thresholds).
+with the drawn blocks extracted) and from ``pgood.sp`` (divider and comparator alone, static
+thresholds).
 
-The figures below are from the model bench in the CI run of commit bfcbf54 (``.ci/run`` on a clean
+The figures below are from the model bench in the CI run of commit 73266e1 (``.ci/run`` on a clean
 clone), at typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C) and fast (ff, 3.6 V,
-85 C, low R and C). Each cell gives the transistors' figure, then the model's from Icarus. Every
-figure that the testbench printed in Verilator was the same to its last printed digit (the two run
-logs of each corner compared).
+85 C, low R and C). Each cell gives the transistors' figure, then the model's from Icarus. The
+model bench found no difference between the figures of Icarus and Verilator at any corner
+(model_simulator_agreement).
 
 .. list-table::
    :header-rows: 1
@@ -262,47 +332,48 @@ logs of each corner compared).
      - slow
      - fast
    * - load-edge undershoot, 0.1 to 20 mA in 1 us (mV)
-     - 101.5 / 94.4
-     - 87.6 / 87.1
-     - 114.2 / 103.6
+     - 95.2 / 94.6
+     - 82.1 / 86.2
+     - 107.2 / 103.1
    * - output at 2.1 V and 20 mA (V)
-     - 1.7999 / 1.8008
-     - 1.7997 / 1.7979
-     - 1.8001 / 1.7993
+     - 1.8000 / 1.8008
+     - 1.7998 / 1.7980
+     - 1.8002 / 1.7993
    * - supply rejection at dc, 2.4 V, 10 mA (dB)
-     - 62.3 / 69.7
-     - 60.2 / 61.1
-     - 63.6 / 64.3
+     - 62.3 / 66.9
+     - 60.2 / 59.7
+     - 63.6 / 63.6
    * - supply rejection at 100 kHz (dB)
-     - 32.0 / 31.6
-     - 29.9 / 28.2
-     - 34.4 / 33.4
+     - 32.6 / 32.1
+     - 30.5 / 28.7
+     - 34.9 / 33.9
    * - output noise, 10 Hz to 100 kHz, 10 mA (uVrms)
-     - 29.1 / 30.2
-     - 26.5 / 27.6
-     - 30.4 / 31.5
+     - 29.0 / 30.2
+     - 26.4 / 27.5
+     - 30.3 / 31.5
    * - power-good rise threshold (V)
-     - 1.7144 / 1.7150
+     - 1.7144 / 1.7148
      - 1.7165 / 1.7170
-     - 1.7133 / 1.7139
+     - 1.7134 / 1.7138
    * - power-good fall threshold (V)
-     - 1.6203 / 1.6197
-     - 1.6212 / 1.6207
-     - 1.6194 / 1.6186
+     - 1.6305 / 1.6301
+     - 1.6313 / 1.6308
+     - 1.6295 / 1.6289
    * - undershoot difference, model_undershoot_agreement (mV)
-     - 7.1
-     - 0.5
-     - 10.6
+     - 0.7
+     - 4.0
+     - 4.1
    * - Icarus against Verilator, model_simulator_agreement (mV)
      - 0.0
      - 0.0
      - 0.0
 
-The model's supply rejection at dc is 1 to 7 dB above the transistors'. The cause has not been
-traced. The model's noise is 1.1 uVrms above the .noise figure at each corner. The testbench's band
+The model's supply rejection at dc is up to 4.6 dB above the transistors' at typical and within
+0.5 dB at slow and fast. The cause has not been traced. The model's noise is 1.1 uVrms above the
+.noise figure at each corner. The testbench's band
 edges are of second order and pass more white noise above 100 kHz than the brick-wall integral of
 .noise, and the density of the model's record, integrated from 10 Hz to 100 kHz by ``make
-spectrum``, gives 29.0 uVrms against 29.1 uVrms for the transistors at typical.
+spectrum``, gave 29.0 uVrms against 29.1 uVrms for the transistors at typical on commit 24e8d0f.
 
 ``make spectrum`` takes a 4 s record of the model's output noise at 10 mA and typical
 (``model/eldrail_noise_tb.sv`` in Verilator) and plots its density with ``sweeps/spectrum.py``
@@ -312,36 +383,37 @@ beside the .noise curve of the transistors from the model bench's typical run fo
 Typical curves
 --------------
 
-The curves below were made by one run of ``make datasheet`` on the testbenches, netlists and
-layout of commit 24e8d0f. The target runs each testbench at the typical corner with ``signoff
+The curves below, but for the noise density, were made by one run of ``make datasheet`` on the
+testbenches, netlists and layouts of commit 73266e1 (the tree held changes to documents and to the
+model's typical parameters only). The target runs each testbench at the typical corner with ``signoff
 sim`` (no mismatch samples), and ``sweeps/datasheet.py`` reruns a copy of each run folder with
-added ``wrdata`` lines and plots the result. Every curve is the whole regulator with the core
-extracted. Unless a caption says otherwise, the input is 3.3 V and the reference is 1.2 V through
+added ``wrdata`` lines and plots the result. Every curve is the whole regulator with the drawn
+blocks extracted. Unless a caption says otherwise, the input is 3.3 V and the reference is 1.2 V through
 10 kohm.
 
 .. figure:: datasheet/power_cycle.png
 
    Power-up and power-down with power-good. The input ramps from 0 to 3.3 V in 10 us, holds for
    50 us and falls back to 0 in 10 us, with a 90 ohm load (20 mA at 1.8 V). Made by
-   ``sweeps/datasheet.py`` from ``benches/power.sp`` at typical (tt, 27 C), extracted core.
+   ``sweeps/datasheet.py`` from ``benches/power.sp`` at typical (tt, 27 C), extracted blocks.
 
 .. figure:: datasheet/load_step.png
 
    Load step from 0.1 to 20 mA (left) and back (right), each with a 1 us edge. The dashed line is
    the load current. Made by ``sweeps/datasheet.py`` from ``benches/load_step.sp`` at typical
-   (tt, 3.3 V, 27 C), extracted core.
+   (tt, 3.3 V, 27 C), extracted blocks.
 
 .. figure:: datasheet/loop_gain.png
 
    Loop gain and phase at 0.1 and 20 mA, with the loop broken at the drain of the pass device by
    Tian's method. The phase margin is 180 degrees plus the phase where the gain crosses 0 dB.
    Made by ``sweeps/datasheet.py`` from ``benches/stability.sp`` at typical (tt, 3.3 V, 27 C),
-   extracted core.
+   extracted blocks.
 
 .. figure:: datasheet/psrr.png
 
    Supply rejection against frequency at 10 mA with a 2.4 V input, the condition of the psrr rows.
-   Made by ``sweeps/datasheet.py`` from ``benches/psrr.sp`` at typical (tt, 27 C), extracted core.
+   Made by ``sweeps/datasheet.py`` from ``benches/psrr.sp`` at typical (tt, 27 C), extracted blocks.
 
 .. figure:: datasheet/vout_vs_vin.png
 
@@ -349,20 +421,62 @@ extracted. Unless a caption says otherwise, the input is 3.3 V and the reference
    input source is swept from 1.5 to 3.6 V in steps of 70 mV, each point a cold operating point,
    and the curve is plotted against the vin pin behind the 0.5 ohm source resistance. Made by
    ``sweeps/datasheet.py`` from a deck derived from the typical run folder of ``benches/dc.sp``
-   (tt, 27 C), extracted core.
+   (tt, 27 C), extracted blocks.
 
 .. figure:: datasheet/noise_density.png
 
    Output noise density at 10 mA of the transistors (.noise of the regulator, 29.1 uVrms from 10 Hz
    to 100 kHz) and of a 4 s record of the real-number model with the typical parameters (29.0
    uVrms from its density, 65536-point Hann segments overlapping by half, the first 0.5 s left
-   out). Made by ``make spectrum`` (``sweeps/spectrum.py``) on commit 24e8d0f, typical (tt, 3.3 V,
-   27 C), extracted core.
+   out). Made by ``make spectrum`` (``sweeps/spectrum.py``) on commit 24e8d0f, before the core's
+   capacitor change and the drawn pass device, load capacitor and divider, typical (tt, 3.3 V,
+   27 C), core extracted. It has not been made again since.
 
 Layout
 ------
 
+Four blocks are drawn, each by its own script in ``layout/`` (``make layout``), and each picture is
+rendered by ``make picture``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 20 30
+
+   * - block
+     - script
+     - area (um2)
+     - extracted wiring (fF)
+   * - eldrail_core
+     - ``layout/eldrail_core.py``
+     - 153,903
+     - 5,356
+   * - eldrail_pass
+     - ``layout/eldrail_pass.py``
+     - 3,856
+     - 1,528
+   * - eldrail_cout
+     - ``layout/eldrail_cout.py``
+     - 65,793
+     - 2,058
+   * - eldrail_divider
+     - ``layout/eldrail_divider.py``
+     - 7,409
+     - 228
+
 .. figure:: eldrail_core_layout.png
 
-   ``eldrail_core`` as drawn by ``layout/eldrail_core.py`` (``make layout``), rendered by
-   ``make picture``.
+   ``eldrail_core``: amplifier, FVF stage, C1, Cc, Cm and the gate clamp.
+
+.. figure:: eldrail_pass_layout.png
+
+   ``eldrail_pass``: 100 pass fingers in four shared-diffusion units and the sense finger beside
+   them.
+
+.. figure:: eldrail_cout_layout.png
+
+   ``eldrail_cout``: 56 mim units with their met4 straps to vout.
+
+.. figure:: eldrail_divider_layout.png
+
+   ``eldrail_divider``: five rows of res_high_po units with row-end dummies and the feedforward
+   capacitor.

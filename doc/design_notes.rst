@@ -933,3 +933,13 @@ compensation capacitor ties its output to vss instead of vin, so on a ramp the t
 wide open and the limit arms from above. The power bench then read no dip and one rise at every
 corner, and power_cycle two rises (power and power_cycle, typical, slow and fast, no mismatch,
 extracted blocks). The onset and the short moved by less than 1 mA (limit, schematic, 3.6 V).
+
+Load margin points past the limit
+---------------------------------
+
+With the current limit in place, the results run noted that an operating point of the load_margin
+bench converged only by ngspice's transient fallback. At slow the dc sweep's points at 35 to 38 mA
+(2.1 V input) need it, where the limit and the gate clamp fold the output from 1.69 to 1.37 V
+between 34 and 35 mA (the slow run deck of the CI run of 73266e1, rerun with the sweep printed).
+The row's figure, where the output falls 1% below its 20 mA value, lies at 27.7 mA, on points that
+converge by gmin stepping, so it is not affected.

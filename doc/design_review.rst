@@ -251,3 +251,190 @@ they say otherwise.
        (source side) and 66.5 and 157.4 mV (sink side) as mean and 3 sigma, so the boost fires in
        every sample and none near balance (ea_dc in the results run of the README).
      - ``ea_dc`` (boost_up_onset, boost_down_onset, 30 samples)
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The drawn core, the model and the datasheet were read against the results run that preceded this
+section, with the light-load loop gain read point by point at typical, an output short and a
+30-sample stability run. Its findings are rows 26 to 31. Unless a row says otherwise, the figures in
+the fix column are from the results run of the README (``.ci/run`` on a clean clone of commit
+73266e1), with the core, the pass device, the load capacitor and the divider extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Light-load phase margin on the extracted core: 47.2, 47.4 and 47.7 deg at typical, slow and
+       fast, and 45.9 deg at mean - 3 sigma of 30 samples, with the pass device's gate wiring still
+       an estimate. The loop crossed at 4.2 to 4.4 MHz, where its phase fell by about 1.3 deg per
+       MHz.
+     - margin; loses a row if the gate wiring grows
+     - C1 from 1.5 to 0.7 pF, so its corner with x's 30 kohm sits above the crossover, Cm from 1 to
+       1.7 pF and Cc from 5 to 6 pF. The margin is 56.8, 56.6 and 56.0 deg (typical, slow, fast)
+       and 55.3 deg at mean - 3 sigma of 30 samples at typical, psrr_100k 30.5 dB at slow and the
+       noise 30.3 uVrms at fast.
+     - ``stability`` (phase_margin_light_design, 52 deg at every corner;
+       phase_margin_light_mismatch, 50 deg at mean - 3 sigma of 30 samples), ``psrr``, ``noise``
+   * - 27
+     - pgood_fall_threshold at fast: 1.5977 V at mean - 3 sigma against 1.595 V. The comparator's
+       delay reads the fall on the 10 us ramp about 10 mV below its static value at every corner.
+     - margin
+     - The pg_fall tap moved from unit 80 to unit 79.5, between two halves of unit 80, so the static
+       fall is 1.630 V. The 30-sample mean reads 1.6182 to 1.6211 V, and the row spans 1.6089 to
+       1.6300 V, which leaves 13.9 and 15.0 mV.
+     - ``power`` (pgood_fall_centred, the mean within 4 mV of 1.620 V at every corner;
+       pgood_fall_threshold)
+   * - 28
+     - Output shorted to vss at 3.6 V: 52 to 157 mA over the corners, because the gate clamp bounds
+       only the source-gate voltage, and the output peaks at 2.15 to 2.7 V after the short is
+       removed.
+     - reliability
+     - A current limit of its own block (``spice/eldrail_limit.spice``) with a sense finger beside
+       the pass array. The short draws 43.7, 44.7 and 47.7 mA (slow, typical, fast), the output
+       peaks at 1.844 V at most after the release and settles within 1% in 0.75 us at most, and
+       power-good falls in the short and rises once after it. The limit's own loop has 66.5 deg or
+       more at the short and 108 deg or more in a 20 ohm overload.
+     - ``short`` (short_current, short_release_peak, short_release_settling, short_pgood_low,
+       short_pgood_rises_once, limit_margin_short, limit_margin_overload), ``limit``
+   * - 29
+     - CI took 16 min 3 s and 101 CPU-minutes, and a pass device drawn as 300 separate fingers
+       would put 300 devices into every transient of the 93 power and 93 dc runs.
+     - margin
+     - The pass device is 100 fingers of 30 um (row 36). ``.ci/run`` runs the regulator's
+       configuration on all cores but one and the four drawn blocks' configurations one after
+       another on the last. The results run took 18 min 2 s and 108.8 CPU-minutes for the whole of
+       ``.ci/run``.
+     - the README's record of the results run
+   * - 30
+     - The core gives every finger its own guard ring (153,854 um2, 316 fF of wiring on the gate).
+       Drawn the same way, the pass device would multiply its area and the gate's wiring.
+     - margin
+     - The pass device is four units of shared diffusion from Magic's generator in two rows, with
+       the sense finger in a unit of its own beside them, 3,856 um2 in all. Its gate wiring is
+       362 fF, 18 fF of it to vss, against the 0.5 pF and 50 ohm estimated before. pass_drop is
+       0.109 V at slow.
+     - ``signoff/eldrail_pass.toml`` (pass_drop, DRC, LVS), ``stability`` on the extracted blocks
+   * - 31
+     - The open own rows ea_source, ea_sink and pgood_fall_delay had attempts only in the design
+       notes, so nothing told them from work not yet tried.
+     - hygiene
+     - Each row has ``out_of_reach`` with three records under ``doc/attempts/``, one an attempt.
+       The results run notes each as unmet and recorded as out of reach. ``signoff run
+       --release`` was not run.
+     - ``signoff run signoff/eldrail.toml``
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+Rows 32 to 36 come from the reading of the plan for the modes and the drawn blocks that follow the
+specification. Rows 32 and 33 concern the enable and the drawn comparator, which are not built yet.
+They are answered with the enable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Enable rows at 20 mA with a current-source load: with the pass gate at vin the source drives
+       the output two diode drops below ground through the wells of M5 and M6.
+     - loses the enable rows
+     - Answered with the enable, which is not built yet: every bench in which en is low or goes low
+       will load the output with a resistor.
+     - the enable bench, when it exists
+   * - 33
+     - Power-good fall with the comparator drawn: about 3 mV of threshold for each 10 ns of delay,
+       and 30 to 40 fF on o1 would add 6 to 8 ns.
+     - margin
+     - The centring of row 27 is done. The drawn comparator, o1's wiring and the hold with en low
+       are answered when the comparator is drawn.
+     - ``power`` with the comparator extracted, when it is
+   * - 34
+     - A limit referred to the bias current alone spreads 1.9 to 1 over the corners against a 2 to
+       1 window, and a 1/0.5 um sense copy moves its share with the gate drive.
+     - loses the short-circuit rows
+     - The trip current is a copy of 1.2 V across 1 Mohm of res_high_po, through a one-stage buffer
+       because vref comes through 10 kohm, and the sense device is a whole 30 um finger of the
+       array. With the buffer and the reference counted the ground current is 113.9 uA at typical.
+     - ``short``, ``limit``, ``iq`` (ground_current)
+   * - 35
+     - Capacitance-only extraction drops the straps' resistance, so the pass device's drop and
+       load_margin read optimistic, and a series-resistance row on the load capacitor cannot fail.
+     - margin
+     - ``layout/eldrail_pass.py`` computes the straps from the drawing (30.6 and 37.2 mohm, 0.61
+       and 0.74 mV at 20 mA) and stops unless ``spice/eldrail.spice`` carries them as lumped
+       resistors. load_margin is 27.7 mA at slow. ``layout/eldrail_cout.py`` prints an estimate of
+       the load capacitor's series resistance, 0.23 ohm, and its row is the capacitance.
+     - ``signoff/eldrail_pass.toml`` (pass_drop), ``load_margin``,
+       ``signoff/eldrail_cout.toml`` (cout_capacitance)
+   * - 36
+     - CI once every block is extracted: 300 pass fingers as devices, each dc point five times
+       slower than on the schematic, and DRC, LVS and extraction of more blocks.
+     - margin
+     - A slow-corner power run was timed with the pass device as a schematic and extracted: 31.3
+       and 51.2 s for ``signoff sim`` and 21.0 and 30.7 s for ngspice alone, with 26% more
+       instructions counted by valgrind. 300 separate 10 um fingers had taken 45 s of ngspice
+       against 21.6 s for 100 of 30 um (the deck of that run with the fingers written out), so
+       the array is 100 fingers of 30 um. The analog configurations run beside the regulator's.
+     - the README's record of the results run
+
+Review of the current limit
+---------------------------
+
+The current limit, the sense finger, the bias block's new output and the short bench were given to
+a fresh helper to review by reading, with single operating points and short runs of its own on the
+schematic. Its findings are rows 37 to 40. After the review, the first CI run showed the limit
+acting on the power-up ramp (``doc/design_notes.rst``), and the trip path was rebuilt: the sense
+current is mirrored by a quarter onto a compare node that a pmos copy of the reference feeds. The
+figures in the fix column are from the results run of the README, on that rebuilt circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - Slow, 3.6 V, output in regulation: the limit acted at 27.3, 26.3 and 25.3 mA at -40, 27 and
+       85 C, while the short drew 41 mA. With the output held at 1.8 V the sense finger sees the
+       pass device's own voltages, and in a short it reads low. One of 20 mismatch samples fell by
+       1.7% at 24 mA.
+     - margin; loses the 24 mA load margin under mismatch
+     - The trip current was raised by a sixth and the gain into the gate to 1.5. The output falls
+       by 0.0016% at most from 20 to 24 mA at 3.6 V and at -40 and 85 C, and by 0.0014% at most in
+       30 mismatch samples at slow. The limit starts near 28.4 mA at slow and 85 C.
+     - ``limit`` (limit_clear_of_load, limit_clear_of_load_mismatch)
+   * - 38
+     - The short bench injected the loop-break current on the other side of the probe from the
+       voltage it read, so its margins read about 100 deg at 1.3 to 1.5 GHz whatever the circuit.
+     - both margin rows void
+     - The current goes into the node that is read, as in the stability bench. The margin is 66.5
+       to 68.7 deg at the short, crossing at 30 to 37 MHz, and 108 to 114 deg in the overload.
+     - ``short`` (limit_margin_short, limit_margin_overload)
+   * - 39
+     - Figures of the short quoted for slow were taken at the slow corner's own 2.1 V, not at the
+       rows' 3.6 V.
+     - hygiene
+     - Every short and limit figure in the documents is taken with the rows' 3.6 V in force.
+     - read in the documents
+   * - 40
+     - The sense finger's current, 1% of the load, flows to vss: about 200 uA at 20 mA, which no
+       row sees because ground_current is taken at 0.1 mA.
+     - note
+     - Stated in the datasheet. The ground current at 20 mA and 3.6 V is 346 to 411 uA over the
+       corners at -40 and 85 C.
+     - ``limit`` prints ground_20ma_ua
