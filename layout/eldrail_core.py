@@ -2,7 +2,7 @@ import math
 
 import klayout.db as db
 
-from units import write_units
+from units import LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, snap, write_units
 
 # transistors: finger width, length, fingers
 TRANSISTORS = {
@@ -91,16 +91,10 @@ LEFT_EDGE = 3.0
 # contact covers only a tenth of the plate (percent)
 MIM_CONTACT = 10
 
-LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (
-    (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20))
 TAP = (65, 44)
 TAP_IMPLANT = {"nfet": (94, 20), "pfet": (93, 44)}
 CAPM = (89, 44)
 MET4_LABEL = (71, 5)
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 # schematic, flattened to the core's nets

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from units import write_units
+from units import LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, snap, write_units
 
 SCHEMATIC = "spice/eldrail_divider.spice"
 UNITS = "build/gds/units"
@@ -20,14 +20,8 @@ RING_WIDTH = 0.6
 CAP_GAP = 4.0
 EDGE = 2.0
 
-LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (
-    (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20))
 TAP, PSDM, RPM, NPC = (65, 20), (94, 20), (86, 20), (95, 20)
 LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def read_devices():

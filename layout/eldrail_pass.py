@@ -4,7 +4,7 @@ import re
 import klayout.db as db
 import numpy
 
-from units import write_units
+from units import LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, snap, write_units
 
 # finger width and length, pass fingers of each unit in a row, rows
 FINGER = (30, 0.5)
@@ -40,14 +40,8 @@ TIE_GAP = 1.5
 TIE = 0.29
 STEP = 0.1
 
-LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (
-    (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20))
 TAP, LICON, PSDM, NSDM = (65, 44), (66, 44), (94, 20), (93, 44)
 LABELS = {MET1: (68, 5), MET3: (70, 5), MET4: (71, 5)}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def read_devices():

@@ -3,6 +3,15 @@ import subprocess
 
 RCFILE = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 
+# kit layers, (layer, datatype)
+LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (
+    (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20))
+
+
+# the kit's 5 nm grid
+def snap(value):
+    return round(value / 0.005) * 0.005
+
 
 # one gds a unit device, each written by magic's own generator for the kit
 def write_units(units, folder):
