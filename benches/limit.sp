@@ -15,7 +15,8 @@ rshort vout 0 1e12
 set num_threads=1
 save v(vout) i(vsup)
 
-* loads past the largest, 4 mA apart: signoff's hspice mode solves each point of a dc sweep from scratch
+* loads past the largest, 4 mA apart: signoff's hspice mode solves each point of a dc sweep from
+* scratch
 dc iload 20m 32m 4m
 meas dc vout_20ma find v(vout) at=20m
 meas dc vout_24ma find v(vout) at=24m
@@ -26,8 +27,9 @@ echo "drop_24ma_pct = $&drop_24ma_pct"
 meas dc supply_20ma find i(vsup) at=20m
 let ground_20ma_ua = (-supply_20ma - 20m)*1e6
 echo "ground_20ma_ua = $&ground_20ma_ua"
+
+* onset, printed only where the output falls 1% inside the sweep
 let vout_edge = 0.99*vout_20ma
-* printed only where the output falls 1% inside the sweep
 let onset = 0
 meas dc onset when v(vout)=$&vout_edge fall=1
 if onset gt 0
