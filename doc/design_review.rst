@@ -423,7 +423,11 @@ figures in the fix column are from the results run of the README, on that rebuil
        voltage it read, so its margins read about 100 deg at 1.3 to 1.5 GHz whatever the circuit.
      - both margin rows void
      - The current goes into the node that is read, as in the stability bench. The margin is 66.5
-       to 68.7 deg at the short, crossing at 30 to 37 MHz, and 108 to 114 deg in the overload.
+       to 68.7 deg at the short, crossing at 30 to 37 MHz, and 108 to 114 deg in the overload. The
+       loop break stands for a row on the ringing of the 20 ohm step: it gives a margin at each
+       operating point of the limit, where a count of ringing periods would only pass or fail. The
+       bench also runs the step into the overload and back with 1 us edges and prints its
+       settling within 1% (1.0 us at every corner).
      - ``short`` (limit_margin_short, limit_margin_overload)
    * - 39
      - Figures of the short quoted for slow were taken at the slow corner's own 2.1 V, not at the
