@@ -780,7 +780,7 @@ peaked at only 53 to 54 degrees near 2 MHz (typical). C1 with the 30 kohm at x h
 3 MHz at 1.5 pF. Above that corner C1 passes M5's current into the gate as a plain transconductance,
 which adds to the amplifier's and gives no lead. Above about 5 MHz the Cc path loses its lead to the
 poles at casc and at the nmos mirror, and the 1 pF direct Miller capacitor Cm was too small to carry
-the lead past them.
+the phase lead past them.
 
 Each change below was made alone, on the schematic of ee89d89, in signoff's stability, psrr and
 noise decks run by ngspice with the value edited. The margin and crossover are at typical, the
@@ -813,7 +813,7 @@ noise at fast to 35.2 uVrms (with C1 at 0.7 pF and Cm at 1.6 pF), and was not ke
 
 With C1 at 0.7 pF and Cm at 1.6 pF the margin was 55.7, 54.2 and 51.8 degrees on the schematic
 (slow, typical and fast, same decks), short at fast even before extraction. At the fast corner the
-bias current, and with it the amplifier's transconductance, is about a third higher, so the lead
+bias current, and with it the amplifier's transconductance, is about a third higher, so the phase lead
 starts later and the phase still rises through the crossover. Cc went from 5 to 6 pF (four units of
 27.31 um), which lifts the crossover at fast towards the phase peak. On the schematic that gave
 55.1, 54.9 and 53.9 degrees, with 30.33 dB at 100 kHz at slow. C1 is now 0.7 pF (18.5 um), Cm
