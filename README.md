@@ -60,7 +60,9 @@ and system), 17 min 12 s of it in the sign-off. It ended in SIGNOFF OPEN for the
 only pgood_fall_delay, ea_source and ea_sink open, and SIGNOFF PASS for eldrail_core, eldrail_pass,
 eldrail_cout and eldrail_divider. The run before it, on commit 433f6e2, took 18 min 15 s and 112.7
 CPU-minutes and failed two rows (`doc/design_notes.rst`, "Current limit armed before its reference
-at power-up").
+at power-up"). A later `.ci/run` on commit 88935b7, which changed documents, the model's typical
+parameters, a test and the layout scripts' shared constants, gave the same verdicts and figures in
+16 min 17 s and 99.2 CPU-minutes.
 The corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.1 V, -40 C, high R and C) and fast (ff,
 3.6 V, 85 C, low R and C); a row's `at` overrides the supply or the temperature. Rows with mismatch
 use 30 fixed-seed samples and give mean and 3 sigma, unless they say otherwise.
