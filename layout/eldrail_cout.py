@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from units import write_units
+from units import read_instances, write_units
 
 SCHEMATIC = "spice/eldrail_cout.spice"
 UNITS = "build/gds/units"
@@ -29,11 +29,9 @@ MET3_LABEL, MET4_LABEL = (70, 5), (71, 5)
 
 
 def read_units():
-    for line in open(SCHEMATIC):
-        words = line.split()
-        if words and words[0].startswith("x") and words[3] == "sky130_fd_pr__cap_mim_m3_1":
-            params = dict(word.split("=") for word in words[4:])
-            return float(params["w"]), int(params["m"])
+    for instance in read_instances(SCHEMATIC).values():
+        if instance["model"] == "sky130_fd_pr__cap_mim_m3_1":
+            return instance["params"]["w"], int(instance["params"]["m"])
 
 
 class Array:

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from units import LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, snap, write_units
+from units import LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, read_instances, snap, write_units
 
 SCHEMATIC = "spice/eldrail_divider.spice"
 UNITS = "build/gds/units"
@@ -22,17 +22,6 @@ EDGE = 2.0
 
 TAP, PSDM, RPM, NPC = (65, 20), (94, 20), (86, 20), (95, 20)
 LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-
-
-def read_devices():
-    devices = {}
-    for line in open(SCHEMATIC):
-        words = line.split()
-        if words and words[0].startswith("x"):
-            fields = [word for word in words[1:] if "=" not in word]
-            params = {key: float(value) for key, value in (word.split("=") for word in words[1:] if "=" in word)}
-            devices[words[0]] = {"nets": fields[:2], "model": fields[-1], "params": params}
-    return devices
 
 
 # units in the order the current meets them, from vss up
@@ -152,7 +141,7 @@ class Divider:
 
     def dummy(self, net, ties):
         used = ties.count(net)
-        matches = [name for name, device in sorted(self.devices.items()) if device["nets"] == [net, net]]
+        matches = [name for name, device in sorted(self.devices.items()) if device["nets"][:2] == [net, net]]
         return matches[used - 1]
 
     # p-tap ring around the string, on vss
@@ -254,4 +243,4 @@ class Divider:
 
 
 if __name__ == "__main__":
-    Divider(read_devices()).draw()
+    Divider(read_instances(SCHEMATIC)).draw()

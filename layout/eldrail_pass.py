@@ -4,7 +4,7 @@ import re
 import klayout.db as db
 import numpy
 
-from units import LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, snap, write_units
+from units import LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, read_instances, snap, write_units
 
 # finger width and length, pass fingers of each unit in a row, rows
 FINGER = (30, 0.5)
@@ -44,21 +44,11 @@ TAP, LICON, PSDM, NSDM = (65, 44), (66, 44), (94, 20), (93, 44)
 LABELS = {MET1: (68, 5), MET3: (70, 5), MET4: (71, 5)}
 
 
-def read_devices():
-    devices = {}
-    for line in open(SCHEMATIC):
-        words = line.split()
-        if words and words[0].startswith("x"):
-            devices[words[0]] = {key: float(value) for key, value in
-                                 (word.split("=") for word in words if "=" in word)}
-    return devices
-
-
 def check_sizes(devices):
     width, length = FINGER
     assert set(devices) == {"xmp", "xsense"}, set(devices)
     for name, count in (("xmp", sum(UNIT_FINGERS) * ROWS), ("xsense", 1)):
-        params = devices[name]
+        params = devices[name]["params"]
         assert params["w"] == width and params["l"] == length, name
         assert params.get("m", 1) == count and params.get("nf", 1) == 1, name
 
@@ -85,13 +75,9 @@ def kit_currents():
 
 # lumped straps beside the extracted block, as w and l of each res_generic_m4
 def read_straps(path):
-    straps = {}
-    for line in open(path):
-        words = line.split()
-        if len(words) > 3 and words[3] == "sky130_fd_pr__res_generic_m4":
-            params = dict(word.split("=") for word in words if "=" in word)
-            straps[words[0]] = (float(params["w"]), float(params["l"]))
-    return straps
+    return {name: (instance["params"]["w"], instance["params"]["l"])
+            for name, instance in read_instances(path).items()
+            if instance["model"] == "sky130_fd_pr__res_generic_m4"}
 
 
 # nodes of a resistive line, each fed through a conductance from a plane held at 0 V and drained
@@ -434,7 +420,7 @@ class Pass:
 
 
 def main():
-    check_sizes(read_devices())
+    check_sizes(read_instances(SCHEMATIC))
     width, length = FINGER
     fingers = {count: count + 2 for count in UNIT_FINGERS}
     fingers["sense"] = 3

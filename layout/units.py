@@ -13,6 +13,18 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
+# instance lines of a netlist: nets, model and numeric parameters by instance name
+def read_instances(path):
+    instances = {}
+    for line in open(path):
+        words = line.split()
+        if words and words[0][0] in "xr":
+            fields = [word for word in words[1:] if "=" not in word]
+            params = {key: float(value) for key, value in (word.split("=") for word in words[1:] if "=" in word)}
+            instances[words[0]] = {"nets": fields[:-1], "model": fields[-1], "params": params}
+    return instances
+
+
 # one gds a unit device, each written by magic's own generator for the kit
 def write_units(units, folder):
     os.makedirs(folder, exist_ok=True)
