@@ -943,3 +943,15 @@ bench converged only by ngspice's transient fallback. At slow the dc sweep's poi
 between 34 and 35 mA (the slow run deck of the CI run of 73266e1, rerun with the sweep printed).
 The row's figure, where the output falls 1% below its 20 mA value, lies at 27.7 mA, on points that
 converge by gmin stepping, so it is not affected.
+
+Load margin from a load ramp
+----------------------------
+
+The dc sweep still fell back to a transient operating point at 4 of its 25 points at typical (41
+to 44 mA) and at slow (35 to 38 mA), which ``run.log`` of each run notes as "Transient op
+started". Such a point can stop before the x servo, whose hold is 0.3 ms, comes to rest. The bench
+now solves one operating point at 20 mA and 2.1 V and ramps the load to 44 mA in 2.4 ms in a
+transient, so every point continues from the one before. It read 27.760, 33.455 and 38.137 mA
+(slow, typical and fast) where the sweep read 27.748, 33.447 and 38.134 mA, and a ramp four times
+slower read the same load at slow to 0.1 uA (load_margin, extracted blocks). Each run takes about
+20 s of simulation instead of 48 to 242 s.
