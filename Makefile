@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 BLOCKS := $(wildcard spice/*.spice)
 BENCHES := $(wildcard benches/*.sp)
 
-.PHONY: all build layout picture main model test signoff crossings datasheet characteristics spectrum clean
+.PHONY: all build layout picture main model test signoff bench_times crossings datasheet characteristics spectrum clean
 
 all: build
 
@@ -64,6 +64,12 @@ test:
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# runs and processor time of each bench of the last sign-off run
+TIMES_RUN ?= build/signoff/eldrail
+
+bench_times:
+	$(PYTHON) sweeps/bench_times.py $(TIMES_RUN)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: build
