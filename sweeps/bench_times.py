@@ -1,7 +1,8 @@
 """Prints the runs and the processor time of each bench of a sign-off run folder.
 
-signoff writes a run's deck and run.log.cmd when it queues the run, and creates run.log when it
-launches it, so a run lasts from run.log's creation to its last write. run.log.cmd can be minutes
+signoff writes a run's deck and its command (run.log.cmd, or command.log.cmd for a command bench)
+when it queues the run, and creates the log beside it (run.log or command.log) when it launches
+the run, so a run lasts from the log's creation to its last write. The command can be minutes
 older in a run with many benches. Every run is one thread (an ngspice deck, or the model bench's
 ngspice, Icarus and Verilator one after another), so that time is the run's processor time as
 long as no core was shared.
@@ -11,10 +12,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-MEASURES = ("wall time of each run, from the creation of its log (run.log, opened as the run is "
-            "launched) to the log's last write; every run is one thread, so this is its processor "
-            "time where no core was shared. Extraction, LVS, DRC and signoff's own work are not "
-            "counted")
+LOGS = ("run.log", "command.log")
+MEASURES = ("wall time of each run, from the creation of its log (run.log, or command.log for a "
+            "command bench, opened as the run is launched) to the log's last write; every run is "
+            "one thread, so this is its processor time where no core was shared. Extraction, LVS, "
+            "DRC and signoff's own work are not counted")
 
 
 def birth_and_change(path):
@@ -32,13 +34,15 @@ def birth_and_change(path):
 
 def run_seconds(folder):
     """Seconds from the launch of one run to the last line of its log."""
-    command = folder / "run.log.cmd"
-    log = folder / "run.log"
-    for path in (command, log):
-        if not path.is_file():
-            raise SystemExit(f"{folder}: no {path.name}, so the run did not finish")
+    logs = [folder / name for name in LOGS if (folder / (name + ".cmd")).is_file()]
+    if len(logs) != 1:
+        raise SystemExit(f"{folder}: {len(logs)} of run.log.cmd and command.log.cmd, not one")
+    log = logs[0]
+    command = log.with_name(log.name + ".cmd")
     if not command.read_text().strip():
         raise SystemExit(f"{command}: empty")
+    if not log.is_file():
+        raise SystemExit(f"{folder}: no {log.name}, so the run did not finish")
     born, changed = birth_and_change(log)
     if changed < born:
         raise SystemExit(f"{log}: last written before it was created")
