@@ -15,7 +15,8 @@ rload vout 0 180
 .control
 set num_threads=1
 save v(vout) v(pgood)
-tran 20n 110u 0 20n
+* the output is read once it has settled, so steps of up to 100 ns read the same as 20 ns
+tran 20n 110u 0 100n
 meas tran vout_v find v(vout) at=110u
 meas tran pgood_v find v(pgood) at=110u
 .endc

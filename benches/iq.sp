@@ -14,8 +14,9 @@ rload vout 0 18k
 .control
 set num_threads=1
 save v(vout) i(vsup)
-* x and the hold have settled long before the window at 190 to 200 us
-tran 50n 200u 0 100n
+* x and the hold have settled long before the window at 190 to 200 us, where steps of up to
+* 500 ns read the same current as 100 ns
+tran 50n 200u 0 500n
 meas tran supply_a avg i(vsup) from=190u to=200u
 meas tran vout_avg avg v(vout) from=190u to=200u
 let ground_ua = (-supply_a - vout_avg/18k)*1e6
