@@ -14,7 +14,9 @@ iload vout 0 dc 100u
 * gmin stepping (about 2 s a point on the extracted core), so the grid is coarse: both loads at
 * both ends and the middle of the input range. The 48-point grid that it replaced read the same
 * extremes and regulation figures (slow, extracted core). Larger iteration limits only made each
-* point slower
+* point slower. The plain Newton start that ngspice tries before gmin stepping never converges
+* here, so it is skipped: the same points in 12% fewer iterations
+.options noopiter
 
 .control
 set num_threads=1

@@ -34,6 +34,10 @@ rinp_sink low inp_sink 50k
 xamp_sink vin_sink 0 inp_sink inm_sink out_sink casc_sink ib_sink eldrail_ea
 vforce_sink out_sink 0 {out_v}
 
+* the plain Newton start that ngspice tries before gmin stepping fails at most points of the
+* sweeps below, so it is skipped
+.options noopiter
+
 .control
 set num_threads=1
 op

@@ -24,6 +24,10 @@ cnull_flat xdut.xcore.xfvf_h null 1e-18
 rkeep null xdut.xcore.xfvf.h 1e15
 rkeep_flat null xdut.xcore.xfvf_h 1e15
 
+* each ac analysis solves its operating point cold, and the plain Newton start that ngspice tries
+* before gmin stepping never converges here, so it is skipped
+.options noopiter
+
 .control
 set num_threads=1
 save v(drain) i(vprobe) v(xdut.xcore.x)
