@@ -2,10 +2,6 @@
 .include ../spice/eldrail.spice
 .param vdd=3.3
 
-* 20 to 44 mA in 2.4 ms, eight times the x servo's hold
-* A dc sweep in signoff's hspice mode solves each point cold, and past the limit's fold those
-* points fell back to a transient operating point. The ramp continues from the 20 mA operating
-* point instead. A ramp four times slower read the same load to 0.1 uA (slow)
 .param ramp_start=20u ramp_time=2.4m
 .csparam ramp_start={ramp_start}
 .csparam ramp_time={ramp_time}
@@ -16,7 +12,13 @@ vref0 vref_src 0 1.2
 rref vref_src vref 10k
 
 xdut vin vout vref pgood 0 eldrail
-iload vout 0 dc 20m pwl(0 20m {ramp_start} 20m {ramp_start + ramp_time} 44m)
+iload vout 0 dc 20m
+
+* 24 mA more in 2.4 ms, eight times the x servo's hold
+* A dc sweep in signoff's hspice mode solves each point cold, and past the limit's fold those
+* points fell back to a transient operating point. The ramp continues from the 20 mA operating
+* point instead. A ramp four times slower read the same load to 0.1 uA (slow)
+iramp vout 0 dc 0 pwl(0 0 {ramp_start} 0 {ramp_start + ramp_time} 24m)
 
 .control
 set num_threads=1
