@@ -173,6 +173,79 @@ testbench failed four of its checks. `input_gate_via.patch` leaves out a via of 
 pair, and `divider_fb_tap.patch` moves the divider's fb tap up by one unit in its layout script;
 LVS catches both.
 
+## Processor time of the sign-off
+
+Nearly all of `.ci/run`'s processor time is the regulator's `signoff run`, which takes every core
+but one, while the drawn blocks' configurations run one after another on the last core (on two
+cores or fewer the regulator takes them all). Each bench run is one thread (the model bench runs
+ngspice, Icarus and Verilator one after another), so a bench costs its runs times the time of one
+run. `make bench_times` prints the runs and processor time of each bench of the last sign-off
+from its run folders in `build/signoff/eldrail` (`sweeps/bench_times.py`). It takes each run's time
+from the creation of its log, which signoff opens as it launches the run, to the log's last
+write.
+
+The table below was not made from a results run. Each bench was run alone with `signoff sim`
+at every corner and `at` value of its rows, with `--samples 0` and `-j 1`, on the extracted
+blocks, on this 8-core machine while other simulations shared it (load average about 4). The
+before columns are commit d11fab0 and the now columns commit 81db9db. A bench's minutes are its
+runs in a sign-off times one run at its slowest corner, so they bound it from above, and the sum
+is about 1.8 times the 99.2 CPU-minutes that the whole `.ci/run` of 88935b7 took. Single runs moved
+by up to 50% with the machine's load, so for dc, stability and ea_dc the time now is the time
+before scaled by ngspice's iteration counts (rusage, the run at the slowest corner rerun by hand
+both ways).
+
+| bench | runs in a sign-off | one run before (s) | CPU-min before | share before | one run now (s) | CPU-min now | share now |
+|---|---|---|---|---|---|---|---|
+| power | 93 (3 corners, 30 samples at each) | 42.5 | 65.9 | 37.4% | 42.5 | 65.9 | 42.6% |
+| dc | 93 (3 corners, 30 samples at each) | 20.9 | 32.4 | 18.4% | 18.4 | 28.4 | 18.4% |
+| stability | 33 (3 corners, 30 samples at typical) | 22.4 | 12.3 | 7.0% | 20.0 | 11.0 | 7.1% |
+| load_margin | 3 | 242.7 | 12.1 | 6.9% | 22.0 | 1.1 | 0.7% |
+| limit | 36 (3 corners at two temperatures, 30 samples at slow) | 17.5 | 10.5 | 6.0% | 17.5 | 10.5 | 6.8% |
+| model | 3 | 132.7 | 6.6 | 3.8% | 132.7 | 6.6 | 4.3% |
+| short | 3 | 127.1 | 6.4 | 3.6% | 127.1 | 6.4 | 4.1% |
+| ea_dc | 30 to 33 (30 samples at typical) | 11.4 | 6.3 | 3.6% | 9.2 | 5.1 | 3.3% |
+| load_step | 3 | 112.0 | 5.6 | 3.2% | 112.0 | 5.6 | 3.6% |
+| startup_step | 3 | 110.6 | 5.5 | 3.1% | 110.6 | 5.5 | 3.6% |
+| function | 4 (one for the divider fault) | 71.5 | 4.8 | 2.7% | 16.9 | 1.1 | 0.7% |
+| power_cycle | 3 | 90.5 | 4.5 | 2.6% | 90.5 | 4.5 | 2.9% |
+| pgood_block | 3 | 24.2 | 1.2 | 0.7% | 24.2 | 1.2 | 0.8% |
+| bias_start | 12 (two ramps, six for the start-up fault) | 3.9 | 0.8 | 0.4% | 3.9 | 0.8 | 0.5% |
+| iq | 1 | 25.6 | 0.4 | 0.2% | 11.6 | 0.2 | 0.1% |
+| noise | 3 | 5.6 | 0.3 | 0.2% | 5.6 | 0.3 | 0.2% |
+| psrr | 3 | 5.1 | 0.3 | 0.1% | 5.1 | 0.3 | 0.2% |
+| ea_block | 3 | 3.9 | 0.2 | 0.1% | 3.9 | 0.2 | 0.1% |
+| all | 332 to 335 | | 176.1 | | | 154.7 | |
+
+The cuts changed no row, corner or sample, and every figure read the same except load_margin's.
+
+| bench | change | work | figures |
+|---|---|---|---|
+| load_margin | a 2.4 ms load ramp in a transient from the 20 mA operating point, in place of a 25-point dc sweep of cold operating points, 4 of which fell back to a transient operating point at typical and at slow | 1 operating point and 1044 time points | 27.748, 33.447, 38.134 mA before, 27.760, 33.455, 38.137 mA now (slow, typical, fast) |
+| function | steps of up to 100 ns, 20 ns before | 5514 to 1145 time points | the same at every corner; the divider fault still reads 1.7175 V |
+| iq | steps of up to 500 ns, 100 ns before | 2059 to 462 time points | the same, 113.94 uA |
+| dc, stability, ea_dc | the plain Newton start of each cold operating point skipped (noopiter), which converged at 1 of the 55 operating points of the three runs | 12%, 11% and 19% fewer iterations | the same at every corner and, to five digits, in six samples rerun both ways |
+
+The power bench, 43% of the whole, was not cut. Its steps are held to 20 ns for power-good's rise
+and fall, and ngspice has one maximum step for a whole transient, so the hold from 15 to 60 us,
+where nothing moves, takes 62% of its time points. With steps of up to 100 ns and a tighter
+truncation error (trtol 2) the fall threshold at fast moved by 4.5 mV, and with 200 ns and trtol 1
+by 1.3 mV, where pgood_fall_centred has 2.2 mV to spare. Even the KLU solver alone, which saved 5%
+of the time, moved it by 0.8 mV. load_step and startup_step read their dips within 50 ns of the
+start of a load edge, where the 100 pF alone would fall 0.2 V, and steps of 10 or 20 ns in place of
+5 and 10 ns moved them by 0.5 to 2.1 mV, so they were not cut either.
+
+The drawn blocks' own configurations, each run whole with `signoff run -j 1`:
+
+| configuration | CPU-min | wall time |
+|---|---|---|
+| eldrail_core | 2.8 | 2 min 59 s |
+| eldrail_pass | 1.1 | 1 min 8 s |
+| eldrail_cout | 0.5 | 33 s |
+| eldrail_divider | 1.2 | 1 min 24 s |
+
+Taken as 12% off the regulator's benches, the cuts would bring the 99.2 CPU-minutes of the last
+`.ci/run` to about 88. This estimate was not checked by a `.ci/run`.
+
 ## Current limit
 
 A sense finger of the pass array, one of its 101 fingers of 30/0.5 um, carries 1/100 of the pass
