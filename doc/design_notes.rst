@@ -952,6 +952,7 @@ to 44 mA) and at slow (35 to 38 mA), which ``run.log`` of each run notes as "Tra
 started". Such a point can stop before the x servo, whose hold is 0.3 ms, comes to rest. The bench
 now solves one operating point at 20 mA and 2.1 V and ramps the load to 44 mA in 2.4 ms in a
 transient, so every point continues from the one before. It read 27.760, 33.455 and 38.137 mA
-(slow, typical and fast) where the sweep read 27.748, 33.447 and 38.134 mA, and a ramp four times
-slower read the same load at slow to 0.1 uA (load_margin, extracted blocks). Each run takes about
-20 s of simulation instead of 48 to 242 s.
+(slow, typical and fast, commit 57b19f9) where the sweep read 27.748, 33.447 and 38.134 mA (commit
+d11fab0), and a ramp four times slower read the same load at slow to 0.1 uA (``signoff sim`` of
+load_margin on the extracted blocks). Each run takes about 20 s of simulation instead of 48 to
+242 s.

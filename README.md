@@ -406,7 +406,8 @@ spectrum, the datasheet's scripts and the crossings table against inputs with kn
 `make model` runs the model's self-checking testbench (`model/eldrail_tb.sv`) in Icarus and in
 Verilator with the typical parameters in `model/eldrail_typical.svh`, which the model bench wrote at
 typical in the results run. `make layout` draws the four blocks into `build/gds/` and `make
-picture` renders their pictures. `make signoff` runs the sign-off of the regulator, and `.ci/run`
+picture` renders their pictures. `make signoff` runs the sign-off of the regulator, `make
+bench_times` prints each bench's runs and processor time from its run folders, and `.ci/run`
 does what CI does: it installs what is missing, builds the layouts, runs `make model`, runs
 `signoff run` on the regulator's configuration beside the drawn blocks' configurations, prints
 `signoff/pending` and runs the tests.
