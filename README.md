@@ -428,6 +428,6 @@ run.
 | `benches/` | ngspice testbenches; `benches/measure/` holds the shared measurement code and `benches/model/` the model bench |
 | `model/` | the real-number model, its testbench, its noise recorder and the typical parameters |
 | `signoff/` | the sign-off configurations of the regulator and the four drawn blocks, the locked limits and corners, and the pending list |
-| `sweeps/` | the crossings configuration, its script and the generator of `doc/crossings.rst`, and the datasheet's plot, table and spectrum scripts |
+| `sweeps/` | the crossings configuration, its script and the generator of `doc/crossings.rst`, the datasheet's plot, table and spectrum scripts, and the reader of each bench's processor time |
 | `tests/` | pytest tests of the measurement code, the model bench and the document scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots and table, error budget, design review, design notes, the records of attempts at the open rows (`doc/attempts/`), the crossings record and the drawn blocks' pictures |
