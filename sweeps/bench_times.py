@@ -13,6 +13,10 @@ import sys
 from pathlib import Path
 
 LOGS = ("run.log", "command.log")
+
+# ngspice alone takes about 0.4 s to read the kit's models. A shorter run is a folder that was
+# copied (cp gives every file its copy time), which keeps no run's times
+SHORTEST_RUN = 0.05
 MEASURES = ("wall time of each run, from the creation of its log (run.log, or command.log for a "
             "command bench, opened as the run is launched) to the log's last write; every run is "
             "one thread, so this is its processor time where no core was shared. Extraction, LVS, "
@@ -48,6 +52,9 @@ def run_seconds(folder):
         raise SystemExit(f"{log}: last written before it was created")
     if born < command.stat().st_mtime - 1:
         raise SystemExit(f"{log}: created before its command was written")
+    if changed - born < SHORTEST_RUN:
+        raise SystemExit(f"{log}: {changed - born:.3f} s from creation to last write, so the folder "
+                         "was copied and keeps no run's times")
     return changed - born
 
 

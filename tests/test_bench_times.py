@@ -114,3 +114,11 @@ def test_garbled_run_fails(tmp_path):
     os.utime(log, (born - 20, born - 20))
     with pytest.raises(SystemExit):
         bench_times.read_folder(tmp_path)
+
+
+def test_copied_folder_fails(tmp_path):
+    make_folder(tmp_path / "run")
+    copy = tmp_path / "copy"
+    subprocess.run(["cp", "-r", str(tmp_path / "run"), str(copy)], check=True)
+    with pytest.raises(SystemExit):
+        bench_times.read_folder(copy)
