@@ -182,7 +182,8 @@ ngspice, Icarus and Verilator one after another), so a bench costs its runs time
 run. `make bench_times` prints the runs and processor time of each bench of the last sign-off
 from its run folders in `build/signoff/eldrail` (`sweeps/bench_times.py`). It takes each run's time
 from the creation of its log, which signoff opens as it launches the run, to the log's last
-write.
+write, so it must read the run folders in place: a copy keeps no run's times, and the script
+stops on one.
 
 The table below was not made from a results run. Each bench was run alone with `signoff sim`
 at every corner and `at` value of its rows, with `--samples 0` and `-j 1`, on the extracted
