@@ -1,5 +1,6 @@
 * eldrail_bias start-up from an input ramp
 .include ../spice/eldrail_bias.spice
+.include ../spice/eldrail_enable.spice
 
 * gear integration, because trapezoidal steps ring on the sense sources' currents
 .options method=gear
@@ -11,7 +12,14 @@
 vsrc src 0 pwl(0 0 {ramp_us*1u} {vdd})
 rsrc src vin 10
 
-xdut vin 0 ib_ea ib_fvf ib_pg ib_lim eldrail_bias
+xdut vin 0 ib_ea ib_fvf ib_pg ib_lim on off eldrail_bias
+
+* enable with en tied to the input, and the loads of its lines in the regulator
+ren src en 1k
+xenable vin 0 en on off gate 0 eldrail_enable
+cgate gate 0 5p
+con on 0 120f
+coff off 0 120f
 
 * receiving diodes
 vea ib_ea ea 0

@@ -10,7 +10,8 @@ vreference vref 0 {vref_v}
 vout vout 0 1.8
 iea 0 ib_ea 2u
 ifvf 0 ib_fvf 1u
-xcore vin 0 vref fb vout gate ib_ea ib_fvf eldrail_core
+* enabled, on at the input and off at vss
+xcore vin 0 vref fb vout gate ib_ea ib_fvf vin 0 eldrail_core
 * gate capacitance of the pass device
 cgate gate 0 5p
 

@@ -7,7 +7,9 @@ rsup vsup vin 0.5
 vref0 vref_src 0 1.2
 rref vref_src vref 10k
 
-xdut vin vout vref pgood 0 eldrail
+* en tied to the supply, as an always-on user wires it
+ren vsup en 1k
+xdut vin vout vref en pgood 0 eldrail
 iload vout 0 dc 20m
 rshort vout 0 1e12
 

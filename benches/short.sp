@@ -8,7 +8,9 @@ vref0 vref_src 0 1.2
 rref vref_src vref 10k
 
 * the limit's sense line runs through a tian probe, so the limit's own loop can be broken at ac
-xdut vin vout vout sense limit_sense vref pgood 0 eldrail_open
+* en tied to the supply, as an always-on user wires it
+ren vsup en 1k
+xdut vin vout vout sense limit_sense vref en pgood 0 eldrail_open
 vprobe sense limit_sense dc 0 ac 0
 iprobe 0 sense dc 0 ac 0
 

@@ -7,7 +7,9 @@ rsup vsup vin 0.5
 vref0 vref_src 0 1.2
 rref vref_src vref 10k
 
-xdut vin vout drain sense sense vref pgood 0 eldrail_open
+* en tied to the supply, as an always-on user wires it
+ren vsup en 1k
+xdut vin vout drain sense sense vref en pgood 0 eldrail_open
 iload vout 0 dc 100u
 
 * tian probe at the pass drain, the pass side first

@@ -19,6 +19,11 @@ TRANSISTORS = {
     "xstart_pull": (2, 4, 1),
     "xstart_casc": (4, 2, 1),
     "xstart_gate": (4, 2, 1),
+    # shutdown
+    "xoff_fold": (1, 1, 1),
+    "xoff_pcascode": (1, 1, 1),
+    "xoff_ncascode": (1, 1, 1),
+    "xoff_start": (1, 1, 1),
     # amplifier signal path
     "xinput_p": (20, 1, 20),
     "xinput_m": (20, 1, 20),
@@ -75,7 +80,7 @@ CAPACITORS = ["xc1", "xcm", "xcc", "xbias_pcascode_cap", "xbias_ncascode_cap", "
 SCHEMATIC = ["spice/eldrail_core.spice", "spice/eldrail_ea.spice", "spice/eldrail_fvf.spice"]
 UNITS = "build/gds/units"
 OUT = "build/gds/eldrail_core.gds"
-PORTS = ["vin", "vss", "vref", "fb", "vout", "gate", "ib_ea", "ib_fvf"]
+PORTS = ["vin", "vss", "vref", "fb", "vout", "gate", "ib_ea", "ib_fvf", "on", "off"]
 
 # drawing rules in use
 TRACK_PITCH = 0.8
@@ -208,7 +213,7 @@ ROWS = [
     [interleave("xmirror_in", "xmirror_out"), ["xcc"]],
     [interleave("xcascode_n_mirror", "xcascode_n_out") + plain("xsink_out", "xstart_gate", "xstart_casc",
                                                           "xstart_release", "xstart_pull",
-                                                          "xsink_diode"),
+                                                          "xsink_diode", "xoff_start", "xoff_ncascode"),
      ["xstart_cap"],
      spread(M24, ["xmb", "xm6b"]),
      units("xrs") + units("xrz") + units("xrdeg")],
@@ -217,7 +222,8 @@ ROWS = [
      spread(M5, ["xm6"])],
     [interleave("xfold_mirror", "xfold_out") + plain("xbias_fold_diode", "xbias_pcascode_copy",
                                                   "xbias_ncascode_source", "xboost_feed",
-                                                  "xthreshold_up", "xthreshold_down")],
+                                                  "xthreshold_up", "xthreshold_down", "xoff_fold",
+                                                  "xoff_pcascode")],
     [plain("xsource_down", "xboost_diode_up", "xboost_diode_down", "xlimit_pdiode")],
     [["xbias_pcascode_cap", "xbias_ncascode_cap"]],
 ]

@@ -1,4 +1,4 @@
-.subckt eldrail_bias vin vss ib_ea ib_fvf ib_pg ib_lim
+.subckt eldrail_bias vin vss ib_ea ib_fvf ib_pg ib_lim on off
 
 * pmos mirror
 * w/l 0.35 keeps the mirror in strong inversion for a low drain sensitivity, and leaves xmn2 0.19 V at 1.7 V, ss, -40 C
@@ -31,8 +31,10 @@ xmnlim ib_lim ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 
 
 * start-up
 * twelve 20 um channels in series keep the running draw under 0.1 uA at 3.6 V, ff, 85 C
+* in shutdown the stack is cut at its source, because ngate at vss would leave it fully on
+xmsp0 stack0 off vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the gates sit on ngate rather than vss, so the stack weakens once the core runs
-xmsp1 stack1 ngate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp1 stack1 ngate stack0 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsp2 stack2 ngate stack1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsp3 stack3 ngate stack2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsp4 stack4 ngate stack3 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -44,11 +46,18 @@ xmsp9 stack9 ngate stack8 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218
 xmsp10 stack10 ngate stack9 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsp11 stack11 ngate stack10 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsp12 kick ngate stack11 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* about 120 fF from vin lifts kick during a fast ramp, and the stack covers slow ones
-xmsc vin kick vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 120 fF from on lifts kick during a fast ramp and on en rising, when the input is already
+* up, and the stack covers slow ramps. A capacitor from vin as well made the kick stronger and
+* earlier on the ramp, and the power-up overshoot larger
+xmsc on kick sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * a copy of xmn1, so that it sinks ten times the stack's current once the core runs
 xmsd kick ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * pulls pgate well below the threshold of xmp2 within the 1 us ramp
 xmsu pgate kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* shutdown
+xoff_pgate pgate on vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_ngate ngate off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_kick kick off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends eldrail_bias

@@ -1,4 +1,4 @@
-.subckt eldrail_ea vin vss inp inm out casc ib
+.subckt eldrail_ea vin vss inp inm out casc ib on off
 
 * bias diode and nmos mirrors
 * w/l 4 keeps the mirrors near 0.1 V vdsat, so the tail still has 0.21 V margin at the slow corner
@@ -102,5 +102,14 @@ xsource_down sink_gate boost_down vin vin sky130_fd_pr__pfet_g5v0d10v5 w=11 l=2 
 xsink_diode sink_gate sink_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 3.9 times, about 100 in all
 xsink_out out sink_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.9 l=4 ad=1.131 as=1.131 pd=8.38 ps=8.38
+
+* shutdown
+* every bias line is held, because a free bias_fold creeps back up its chain for tens of us and
+* the folding sources and cascodes conduct until it gets there
+xoff_fold bias_fold on vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_pcascode bias_pcascode on vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_ncascode bias_ncascode off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a ramp with en low would otherwise leave start high and its pull-downs against the gate hold
+xoff_start start off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends eldrail_ea

@@ -1,4 +1,4 @@
-.subckt eldrail_limit vin vss vref vout sense pull tail
+.subckt eldrail_limit vin vss vref vout sense pull tail on
 
 * reference buffer
 * vref comes through 10 kohm, so it only sees gates. The bias block sinks 1 uA from tail
@@ -44,4 +44,8 @@ xtrip compare drive vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29
 * the cost of the limit loop's margin
 xexcess compare compare vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpull pull compare vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* shutdown
+* drive at vin turns the reference, its 1 Mohm path and the trip off
+xoff_drive drive on vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends eldrail_limit

@@ -51,6 +51,18 @@ def test_rises_ignores_pulses_below_level(deck):
     assert figures["rises_count"] == 0
 
 
+@pytest.mark.parametrize("pulses", [1, 3])
+def test_rises_of_the_negative_count_falls(deck, pulses):
+    # the enable benches count power-good's falls as rises of its negative; the train starts high
+    # and dips once a pulse
+    output, figures = deck("rises_known.sp", [(".param pulses=2", f".param pulses={pulses}"),
+                                              ("pulse(0 1.8", "pulse(1.8 0"),
+                                              ("let rises_sig = v(sig)", "let rises_sig = -v(sig)"),
+                                              ("let rises_level = 0.9", "let rises_level = -0.9")])
+    assert not has_error(output)
+    assert figures["rises_count"] == pulses
+
+
 def test_rises_missing_signal_fails(deck):
     output, figures = deck("rises_known.sp", [("let rises_sig = v(sig)", "let rises_other = v(sig)")])
     assert has_error(output)

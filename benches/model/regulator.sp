@@ -8,7 +8,9 @@ rsup vsup vin 0.5
 vref0 vref_src 0 1.2
 rref vref_src vref 10k noisy=0
 
-xdut vin vout vref pgood 0 eldrail
+* en tied to the supply, as an always-on user wires it
+ren vsup en 1k
+xdut vin vout vref en pgood 0 eldrail
 iload vout 0 dc 100u pwl(0 100u 0.5u 100u 1.5u 20m 2u 20m)
 
 .control
