@@ -64,6 +64,12 @@ The top level is the subcircuit ``eldrail`` in ``spice/eldrail.spice``.
      - input
      - 1.2 V from a source of 10 kohm. The pin drives MOS gates only, so it draws no dc current.
        The noise of the reference and its source is not part of the output noise figure.
+   * - en
+     - input
+     - Logic input, high enables, with its threshold between 0.5 and 1.2 V, so 1.8 V logic and a
+       tie to vin both work. Any level from vss to vin is allowed. It drives one MOS gate, so it
+       draws no dc current. With en low the input current is under 0.1 uA at 3.6 V, the output is
+       discharged through about 1 kohm and power-good is low (README, Enable and shutdown).
    * - pgood
      - output
      - Push-pull between vin and vss. It is asserted when the output rises through the rise

@@ -943,3 +943,55 @@ bench converged only by ngspice's transient fallback. At slow the dc sweep's poi
 between 34 and 35 mA (the slow run deck of the CI run of 73266e1, rerun with the sweep printed).
 The row's figure, where the output falls 1% below its 20 mA value, lies at 27.7 mA, on points that
 converge by gmin stepping, so it is not affected.
+
+Enable input stage too slow at 2.1 V
+------------------------------------
+
+The first input stage drove one inverter of 4 and 2 um devices straight from the node that the
+long pull-up stack charges, and a 5 um MIM capacitor from vin held that node up an input ramp with
+en low. The node then carried about 70 fF, and at 2.1 V, where the stack gives only 80 nA, the
+enable turned off 0.87 to 0.96 us after en crossed 0.9 V (the enable block alone with the loads of
+its lines, in a deck outside the project's benches). Power-good must fall within 1 us of en. The
+node now drives a small inverter (1 and 0.42 um), two larger ones follow for the lines off and on,
+and its capacitor is 3 um a side. It turns off 0.35 to 0.38 us after en at 2.1 V in the same deck,
+and power-good falls 0.16 to 0.25 us after en at 3.6 V (enable, three corners, extracted blocks).
+
+Bias kick from the enable
+-------------------------
+
+The bias start-up first had a 250 fF MIM capacitor from on to kick beside its 120 fF pmos
+capacitor from vin, so that en rising with the input already up would lift kick as the input's
+ramp does. On the power-up ramp with en tied to the input, on follows the input from about 1 V, so
+the kick grew stronger and came 0.75 us earlier, and the power-up overshoot at typical rose from
+60.8 to 71.9 mV (power, typical, schematic, no mismatch, against the same bench before the enable).
+The pmos capacitor from vin is gone and kick takes 75 fF from on alone. The overshoot was then
+61.8 mV in the same run, and the bias settles 1.3 to 1.5 us after en rises with the input up
+(bias_enable, three corners).
+
+Overshoot when en rises
+-----------------------
+
+With the pass gate's hold on on, the gate was released together with the bias and the amplifier.
+After en had been low for 5 us or 60 us the output overshot by 434 mV (enable_pulse, fast), 354 mV
+(enable, fast, 3.6 V) and 90 mV (enable, typical, 3.6 V) with the blocks extracted, while the
+schematic runs gave 0.4 mV. The kick holds the bias's pmos gate near 0.4 V for a few hundred ns,
+and the bias currents stay above their final values for about 1.5 us, so the amplifier met the
+released gate with several times its tail current and pulled it down with about 45 uA. The output
+rose at about 25 V/us into the 100 pF. In the schematic runs the current limit's trip was still
+rising when the pass device turned on and held the gate against the amplifier with up to 130 uA,
+which in the extracted runs it no longer did. The hold now has a line of its own (release), reset
+by off and charged through five long pmos into a 0.5 pF capacitor from vin. It passes 1 V below the
+input 3.4 to 3.9 us after en rises at 3.3 and 3.6 V, and 7.7 us after at slow and 2.1 V (bias_enable,
+release_us). The overshoot is then 0.4 to 8.3 mV after 60 us low and 0.5 to 8.2 mV after 5 us
+(enable and enable_pulse, three corners, extracted blocks). On a power-up ramp with en tied to the
+input the capacitor carries release up with the input, so the hold never meets the amplifier's
+start-up pull-down.
+
+Shutdown switches in the drawn core
+-----------------------------------
+
+The amplifier's four shutdown switches were first drawn 1 um wide and 0.5 um long like the gate
+clamp's sense device. That device has no stub for its gate, which runs on its own wire, but each
+switch has three ordinary nets, and their met2 stubs stood 0.395 um apart (met2.2, 112 places in
+Magic and 8 in KLayout, ``signoff run signoff/eldrail_core.toml``). The switches are now 1 um
+long, and both decks are clean.

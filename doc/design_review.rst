@@ -334,8 +334,8 @@ Review of the plan beyond the specification
 -------------------------------------------
 
 Rows 32 to 36 come from the reading of the plan for the modes and the drawn blocks that follow the
-specification. Rows 32 and 33 concern the enable and the drawn comparator, which are not built yet.
-They are answered with the enable.
+specification. Rows 32 and 33 concern the enable and the drawn comparator. Both are answered with
+the enable, and row 33's drawn comparator is answered when it is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -350,16 +350,19 @@ They are answered with the enable.
      - Enable rows at 20 mA with a current-source load: with the pass gate at vin the source drives
        the output two diode drops below ground through the wells of M5 and M6.
      - loses the enable rows
-     - Answered with the enable, which is not built yet: every bench in which en is low or goes low
-       will load the output with a resistor.
-     - the enable bench, when it exists
+     - Every bench in which en is low or goes low loads the output with a resistor: 90 ohm in
+       ``enable`` and ``enable_pulse``, 1 Mohm in ``discharge`` and 18 kohm in ``enable_powerup``.
+     - ``enable``, ``enable_pulse``, ``discharge``, ``enable_powerup``, every corner
    * - 33
      - Power-good fall with the comparator drawn: about 3 mV of threshold for each 10 ns of delay,
        and 30 to 40 fF on o1 would add 6 to 8 ns.
      - margin
-     - The centring of row 27 is done. The drawn comparator, o1's wiring and the hold with en low
-       are answered when the comparator is drawn.
-     - ``power`` with the comparator extracted, when it is
+     - The centring of row 27 is done. The hold with en low acts through the comparator's bias
+       line: the bias block is held off, so ib_pg carries no current, and nothing is added to the
+       comparator or in series with its output stage. Power-good falls 0.16 to 0.25 us after en
+       at 3.6 V. The drawn comparator and o1's wiring are answered when the comparator is drawn.
+     - ``enable`` (shutdown_pgood_fall, shutdown_pgood_low); ``power`` with the comparator
+       extracted, when it is
    * - 34
      - A limit referred to the bias current alone spreads 1.9 to 1 over the corners against a 2 to
        1 window, and a 1/0.5 um sense copy moves its share with the gate drive.
@@ -442,3 +445,41 @@ figures in the fix column are from the results run of the README, on that rebuil
      - Stated in the datasheet. The ground current at 20 mA and 3.6 V is 346 to 411 uA over the
        corners at -40 and 85 C.
      - ``limit`` prints ground_20ma_ua
+
+Shutdown current
+----------------
+
+Row 45 comes from the review of the current limit and the drawn power path, which ran the limit
+block alone at fast, 85 C and 3.6 V. Row 48 comes from the review of the plan for input steps and
+the enable, which ran a copy of the design with ideal switches for what en low does. Both are
+answered by the enable block and the switches that its lines drive. The figures are from the
+``enable`` bench at 3.6 V with the core, the pass device, the load capacitor and the divider
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - Shutdown at fast, 85 C and 3.6 V: with its tail current gone, the limit's buffer leaves
+       drive at 1.51 V, and its reference source and 1 Mohm path draw 4.4 uA from vin.
+     - loses the shutdown row
+     - A pmos from vin to drive, on the line on, holds drive at vin with en low, so the reference
+       source, its copy and the trip are off. Nothing else in the limit changed.
+     - ``enable`` (shutdown_current: 0.08 to 0.10 uA at the three corners)
+   * - 48
+     - With only the first listed actions, the input current decays as about 1/t after en falls
+       (2.3 uA 9 us after, 0.37 uA 79 us after), because bias_fold creeps up its diode chain and
+       the folding sources, boost feed and cascodes conduct until it gets there. A row read early
+       fails a circuit that settles, and one read late needs a long run.
+     - a row whose verdict is its timing
+     - The amplifier's bias_fold and bias_pcascode are held at vin, bias_ncascode and start at
+       vss, the bias's mirror gates are held off, its kick is held at vss and its start-up stack
+       is cut at its source. The row reads 20 to 30 us after en falls, and the bench prints the
+       input current 40 to 49 us after as well.
+     - ``enable`` (shutdown_current, shutdown_late_ua)

@@ -3,14 +3,14 @@
 Eldrail is a capacitor-free 1.8 V low-dropout regulator for the analog rail of an image sensor's
 column readout, on SKY130. It delivers 0.1 to 20 mA from a 2.1 to 3.6 V input over -40 to 85 C into
 its own 100 pF MIM load, takes its 1.2 V reference through 10 kohm from outside, and reports
-power-good. Its main figure is output noise. It is built around a gate-coupled flipped voltage
+power-good. A logic input en shuts it down to under 0.1 uA and discharges the output. Its main figure is output noise. It is built around a gate-coupled flipped voltage
 follower (GC-FVF): the FVF transistor M5 senses the output, and C1 couples its drain x onto the
 pass gate, so a fast local path acts on the gate within the error amplifier's own loop.
 
 Every block is a hand-written ngspice subcircuit on g5v0d10v5 devices, res_high_po and
 cap_mim_m3_1. The core (amplifier, FVF stage, C1, Cc and Cm), the pass device, the load capacitor
-and the divider are drawn. The bias, the current limit and the power-good comparator are still
-schematics. A current limit holds the output current near 45 mA into a short. A real-number
+and the divider are drawn. The bias, the current limit, the power-good comparator and the enable
+are still schematics. A current limit holds the output current near 45 mA into a short. A real-number
 SystemVerilog model (`model/eldrail.sv`) runs in Icarus and Verilator for chip-level simulation.
 The datasheet is `doc/datasheet.rst`.
 
@@ -30,6 +30,8 @@ The datasheet is `doc/datasheet.rst`.
        │                     ╚═══════╤════════╤══════════╝   ╔═ eldrail_cout (drawn) ═╗   │
        └─ eldrail_pgood ◀────────────┴────────┘               ║ 100 pF mim array       ╟◀──┘
             └── pgood                                         ╚════════════════════════╝
+
+ en ── eldrail_enable ── on, off ──▶ bias, core, limit;  gate held at vin, vout discharged
 ```
 
 Double frames mark the drawn blocks, each extracted from its own layout script in `layout/`. The
@@ -39,16 +41,17 @@ from its drawing.
 
 | block | file | ports | contents | drawn, area |
 |---|---|---|---|---|
-| eldrail | `spice/eldrail.spice` | vin vout vref pgood vss | top level with wire loads and the pass device's straps; `eldrail_open` brings out the pass drain and the limit's sense line for loop breaks | no |
-| eldrail_bias | `spice/eldrail_bias.spice` | vin vss ib_ea ib_fvf ib_pg ib_lim | beta multiplier on res_high_po with start-up, 2, 1 and 1 uA out and a 1 uA sink for the limit's buffer | no |
-| eldrail_core | `spice/eldrail_core.spice` | vin vss vref fb vout gate ib_ea ib_fvf | amplifier, FVF stage, C1 (0.7 pF), Cc (6 pF), Cm (1.7 pF) and the gate clamp | `layout/eldrail_core.py`, 153,903 um2 |
-| eldrail_ea | `spice/eldrail_ea.spice` | vin vss inp inm out casc ib | nmos-input folded cascode with a slew-boost pair and start-up pull-downs | within the core |
+| eldrail | `spice/eldrail.spice` | vin vout vref en pgood vss | top level with wire loads and the pass device's straps; `eldrail_open` brings out the pass drain and the limit's sense line for loop breaks | no |
+| eldrail_bias | `spice/eldrail_bias.spice` | vin vss ib_ea ib_fvf ib_pg ib_lim on off | beta multiplier on res_high_po with start-up, 2, 1 and 1 uA out and a 1 uA sink for the limit's buffer | no |
+| eldrail_core | `spice/eldrail_core.spice` | vin vss vref fb vout gate ib_ea ib_fvf on off | amplifier, FVF stage, C1 (0.7 pF), Cc (6 pF), Cm (1.7 pF) and the gate clamp | `layout/eldrail_core.py`, 157,809 um2 |
+| eldrail_ea | `spice/eldrail_ea.spice` | vin vss inp inm out casc ib on off | nmos-input folded cascode with a slew-boost pair, start-up pull-downs and the shutdown switches of its bias lines | within the core |
 | eldrail_fvf | `spice/eldrail_fvf.spice` | vout vss x ib | M5 with a replica gate held to vss, M24 and the x servo | within the core |
 | eldrail_pass | `spice/eldrail_pass.spice` | vin gate vout sense vss | 100 fingers of 30/0.5 um pfet and one sense finger of the same size | `layout/eldrail_pass.py`, 3,856 um2 |
-| eldrail_limit | `spice/eldrail_limit.spice` | vin vss vref vout sense pull tail | buffer putting vref across 1 Mohm, cascode holding the sense drain at vout, trip comparison and the excess mirrored into the gate | no |
+| eldrail_limit | `spice/eldrail_limit.spice` | vin vss vref vout sense pull tail on | buffer putting vref across 1 Mohm, cascode holding the sense drain at vout, trip comparison and the excess mirrored into the gate | no |
 | eldrail_divider | `spice/eldrail_divider.spice` | vout vss fb pg_rise pg_fall | 108 res_high_po units of w=1.41 tapped at unit 72 (fb), 75.5 (pg_rise) and 79.5 (pg_fall), 3 pF feedforward to fb in two units | `layout/eldrail_divider.py`, 7,409 um2 |
 | eldrail_pgood | `spice/eldrail_pgood.spice` | vin vss vref pg_rise pg_fall ib pgood | comparator with tap-selected hysteresis, push-pull output | no |
 | eldrail_cout | `spice/eldrail_cout.spice` | vout vss | 56 units of 29.72 um cap_mim_m3_1, 100 pF | `layout/eldrail_cout.py`, 65,793 um2 |
+| eldrail_enable | `spice/eldrail_enable.spice` | vin vss en on off gate vout | en input stage, vin-domain inverters, the delayed hold of the pass gate and the output discharge | no |
 
 ## Results
 
@@ -162,14 +165,17 @@ with the limit's buffer and reference. Every other row of the specification move
 bfcbf54 (`doc/crossings.rst`), before the current limit, the drawn pass device, load capacitor
 and divider and the capacitor changes of the core. It has not been run since.
 
-Two planted circuit faults and two layout faults, patches under `tests/faults/` that signoff applies
+Three planted circuit faults and two layout faults, patches under `tests/faults/` that signoff applies
 to a copy, must each fail a check in every run. `startup_on_ngate.patch` moves the bias start-up
 pull-down onto the wrong gate line, and bias_startup catches it (40 us in the results run).
 `divider_port_order.patch` instances the divider with its fb and pg_rise ports swapped, so the
 loop regulates the output near 1.72 V, and regulates_typical catches it (1.7175 V in the results
 run, against 1.764 V). With the same patch on a copy of commit bfcbf54 the model bench at typical
 read 1.7166 V for the transistors and 1.7174 V for the model at 2.1 V and 20 mA, and the model's
-testbench failed four of its checks. `input_gate_via.patch` leaves out a via of the core's input
+testbench failed four of its checks. `discharge_polarity.patch` puts the output discharge switch on
+on instead of off, so it loads the output while the regulator runs and stays open with en low, and
+the discharge row catches it (0.668 V 20 us after en falls at typical with 1 Mohm, against 0.1 V,
+`signoff sim` on a copy of 3b4c1d7 with the patch). `input_gate_via.patch` leaves out a via of the core's input
 pair, and `divider_fb_tap.patch` moves the divider's fb tap up by one unit in its layout script;
 LVS catches both.
 
@@ -357,3 +363,56 @@ run.
 | `sweeps/` | the crossings configuration, its script and the generator of `doc/crossings.rst`, and the datasheet's plot, table and spectrum scripts |
 | `tests/` | pytest tests of the measurement code, the model bench and the document scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots and table, error budget, design review, design notes, the records of attempts at the open rows (`doc/attempts/`), the crossings record and the drawn blocks' pictures |
+
+## Enable and shutdown
+
+en is a logic input, high enables. It drives only the gate of an nmos whose drain is pulled up to
+vin by five long pmos in series, so a 1.8 V high never reaches a pmos gate on vin, and three
+vin-domain inverters make the lines on (vin while enabled) and off for the other blocks. A second
+pull-up, on only in shutdown, gives about 0.1 V of hysteresis. With en tied to vin the stack
+draws 0.3 uA at 3.3 V. With en low:
+
+- the bias's mirror gates and its start-up kick are held off, and its start-up stack is cut at its
+  source;
+- the amplifier's bias_fold and bias_pcascode are held at vin, and bias_ncascode and start at vss;
+- the limit's drive is held at vin, which turns its reference, the 1 Mohm path and the trip off;
+- power-good is low, because the comparator's bias current comes from the stopped bias;
+- the pass gate is held at vin, and the output is discharged through an nmos and 1.05 kohm of
+  res_high_po.
+
+On en rising the edge of on lifts the bias's kick through 75 fF, as the input's ramp does at
+power-up. The pass gate's hold lets go about 4 us later (7.7 us at slow and 2.1 V), when a line
+charged from off by a second long stack passes its threshold: the kick overdrives the bias for
+about 1.5 us, and a gate released with it let the output overshoot by up to 0.43 V. On an input
+ramp with en tied to vin the lines follow the input from about 1 V, and that line rides up with the
+input on its capacitor, so no switch holds a start-up node or the gate.
+
+| figure | slow | typical | fast |
+|---|---|---|---|
+| input current with en low, 20 to 30 us after en falls, 3.6 V (uA) | 0.082 | 0.080 | 0.096 |
+| the same, 40 to 49 us after en falls (uA) | 0.038 | 0.041 | 0.054 |
+| power-good below 0.9 V after en falls through 0.9 V, 3.6 V, 20 mA (us) | 0.16 | 0.20 | 0.25 |
+| output below 0.1 V after en falls, 1 Mohm load (us) | 0.93 | 0.60 | 0.56 |
+| output within 1% after en rises from 50 us low, 3.6 V, 20 mA (us) | 3.58 | 3.88 | 3.70 |
+| overshoot after en rises from 50 us low (mV) | 0.98 | 8.26 | 0.42 |
+| en low for 5 us at 20 mA: overshoot (mV), settling (us) | 2.76, 8.68 | 8.20, 4.26 | 0.46, 3.70 |
+| output peak with en low through a ramp to 3.6 V and steps to 2.4 V and back (mV) | 12.5 | 12.4 | 16.3 |
+| en rising threshold at 2.1, 3.3 and 3.6 V (V) | 0.954, 1.029, 1.045 | 0.844, 0.928, 0.946 | 0.747, 0.838, 0.856 |
+| en falling threshold at 2.1, 3.3 and 3.6 V (V) | 0.861, 0.931, 0.943 | 0.736, 0.813, 0.828 | 0.628, 0.710, 0.725 |
+| bias within 5% after en rises with the input up (us) | 1.49 | 1.36 | 1.31 |
+
+Power-good fell once and rose once in every case, and stayed low with en low. The current into
+en reads below 1e-10 uA at 1.8 V and at vin, because the models carry no gate leakage. The
+ground current is 114.25 uA at typical (iq), 0.31 uA above the same bench without the enable.
+
+The figures are from `signoff sim signoff/eldrail.toml BENCH --corner CORNER --samples 0` on commit
+3b4c1d7, with the core, the pass device, the load capacitor and the divider extracted and the
+bias, the limit, the comparator and the enable as schematics. The benches are enable and
+enable_powerup (3.6 V at every corner), discharge and enable_pulse (the corner's supply),
+enable_threshold (the enable block with the loads of its lines) and bias_enable (the bias and the
+enable blocks). The same runs gave, for rows of the specification, a power-up overshoot of 57.4,
+63.8 and 68.7 mV (slow, typical, fast), one rise of power-good at 1.734, 1.735 and 1.733 V, a
+restart overshoot of 30.9, 50.3 and 65.8 mV, regulation at 1.7999, 1.8009 and 1.8012 V and bias
+start-up within 1.19 us. `signoff run` on `signoff/eldrail.toml` has not been run on this commit,
+so the results table above carries no enable row, and the threshold was run at the crossings of
+`sweeps/crossings.toml` only by hand (0.62 to 1.05 V).
