@@ -46,7 +46,7 @@ xmsp9 stack9 ngate stack8 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218
 xmsp10 stack10 ngate stack9 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsp11 stack11 ngate stack10 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsp12 kick ngate stack11 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* about 120 fF from on lifts kick during a fast ramp and on en rising, when the input is already
+* about 75 fF from on lifts kick during a fast ramp and on en rising, when the input is already
 * up, and the stack covers slow ramps. A capacitor from vin as well made the kick stronger and
 * earlier on the ramp, and the power-up overshoot larger
 xmsc on kick sky130_fd_pr__cap_mim_m3_1 w=6 l=6
