@@ -95,7 +95,9 @@ ac dec 40 1k 10g
 let tv2 = v(sense)
 let ti2 = i(vprobe)
 .include measure/tian.inc
-let limit_pm_short_deg = loop_pm_deg
+let wrap_deg = loop_pm_deg
+.include measure/wrap.inc
+let limit_pm_short_deg = wrapped_deg
 let limit_fc_short_hz = loop_fc_hz
 echo "limit_pm_short_deg = $&limit_pm_short_deg"
 echo "limit_fc_short_hz = $&limit_fc_short_hz"
@@ -114,7 +116,9 @@ ac dec 40 1k 10g
 let tv2 = v(sense)
 let ti2 = i(vprobe)
 .include measure/tian.inc
-let limit_pm_overload_deg = loop_pm_deg
+let wrap_deg = loop_pm_deg
+.include measure/wrap.inc
+let limit_pm_overload_deg = wrapped_deg
 let limit_fc_overload_hz = loop_fc_hz
 echo "limit_pm_overload_deg = $&limit_pm_overload_deg"
 echo "limit_fc_overload_hz = $&limit_fc_overload_hz"

@@ -6,9 +6,12 @@ xref_plus drive vref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.
 xref_minus load rt tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xload_diode load load vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_mirror drive load vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* to vss, so drive starts low on a power-up ramp and the trip source below starts wide open: the
-* limit arms from above while the buffer settles, and never below its trip
-xref_comp drive vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* compensation
+* to vin, so that drive keeps the reference and trip sources' source-gate voltage through an input
+* edge. The 30 kohm puts a zero near the pole at rt, where the 1 Mohm meets its own capacitance
+xref_zero drive comp vss sky130_fd_pr__res_high_po w=0.35 l=30
+xref_comp comp vin sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3
 
 * reference current
 * 1.2 V across 1 Mohm of res_high_po spreads far less over the corners than the bias current does

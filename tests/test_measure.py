@@ -179,3 +179,60 @@ def test_blackman_known_servo(deck, values):
 def test_blackman_missing_held_run_fails(deck):
     output, figures = deck("blackman_known.sp", [("let zheld = v(x)", "let zother = v(x)")])
     assert has_error(output, may_fail=["loop_g180"])
+
+
+# step overshoot
+
+@pytest.mark.parametrize("direction", ["1", "-1"])
+def test_overshoot_known_rlc(deck, direction):
+    output, figures = deck("overshoot_known.sp", [(".param dir=1", f".param dir={direction}")])
+    assert not has_error(output)
+    assert figures["overshoot_pct"] == pytest.approx(16.3, abs=0.3)
+
+
+def test_overshoot_damped_rlc_is_zero(deck):
+    # zeta = 1.2 never passes the final value
+    output, figures = deck("overshoot_known.sp", [("r=31.62", "r=75.9")])
+    assert not has_error(output)
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("direction", ["1", "-1"])
+@pytest.mark.parametrize("first, second", [("0.3", "0.1"), ("0.1", "0.3")])
+def test_overshoot_takes_the_larger_peak(deck, direction, first, second):
+    output, figures = deck("overshoot_peaks.sp", [(".param dir=1 first=0.3 second=0.1",
+                                                   f".param dir={direction} first={first} second={second}")])
+    assert not has_error(output)
+    assert figures["overshoot_pct"] == pytest.approx(30, abs=0.3)
+
+
+def test_overshoot_ignores_peaks_outside_the_window(deck):
+    output, figures = deck("overshoot_peaks.sp", [("let step_to = 5.9u", "let step_to = 3u")])
+    assert figures["overshoot_pct"] == pytest.approx(30, abs=0.3)
+    output, figures = deck("overshoot_peaks.sp", [("let step_from = 1u", "let step_from = 3u")])
+    assert figures["overshoot_pct"] == pytest.approx(10, abs=0.3)
+
+
+def test_overshoot_of_no_step_fails(deck):
+    output, figures = deck("overshoot_peaks.sp", [("let step_before = 1", "let step_before = step_final")])
+    assert has_error(output)
+
+
+def test_overshoot_missing_signal_fails(deck):
+    output, figures = deck("overshoot_peaks.sp", [("let step_sig = v(sig)", "let step_other = v(sig)")])
+    assert has_error(output)
+
+
+# phase margin reduced to one turn
+
+@pytest.mark.parametrize("margin, wrapped", [("428.31", 68.31), ("67.77", 67.77), ("-30", -30), ("200", -160),
+                                             ("-250", 110), ("788.31", 68.31)])
+def test_wrap_known_margins(deck, margin, wrapped):
+    output, figures = deck("wrap_known.sp", [("let wrap_deg = 428.31", f"let wrap_deg = {margin}")])
+    assert not has_error(output)
+    assert figures["wrapped_deg"] == pytest.approx(wrapped, abs=1e-6)
+
+
+def test_wrap_missing_margin_fails(deck):
+    output, figures = deck("wrap_known.sp", [("let wrap_deg = 428.31", "let wrap_other = 428.31")])
+    assert has_error(output)
