@@ -943,3 +943,69 @@ bench converged only by ngspice's transient fallback. At slow the dc sweep's poi
 between 34 and 35 mA (the slow run deck of the CI run of 73266e1, rerun with the sweep printed).
 The row's figure, where the output falls 1% below its 20 mA value, lies at 27.7 mA, on points that
 converge by gmin stepping, so it is not affected.
+
+Current limit tripped by an input fall
+--------------------------------------
+
+With the buffer's 1 pF from drive to vss, the reference source and the 75 trip units kept their gate
+voltage while their sources fell with the input. On the line_step bench (input 2.4 to 3.6 V and back
+with 1 us edges, 20 mA into 90 ohm) the fall took rt from 1.2 V to 3 mV, the trip current vanished,
+the limit pulled the gate up, and the output fell to 0.10 V and stayed under 1.62 V for about 3 us
+while power-good fell (a first, longer line_step deck, slow, 3.6 V, extracted blocks, with the limit
+of d11fab0). The capacitor now ties drive to vin, so the source-gate voltage rides through the edge.
+rt then stays within 10 mV of 1.2 V (slow), and the output dips 81, 124 and 56 mV and rises 50, 58
+and 43 mV (typical, slow, fast, e4e9d05). Power-good stays high. The slow dip is the amplifier
+slewing the gate down, not the limit. The gate was not sped up for it, because a capacitor from the
+gate to vin would cost light-load margin at fast.
+
+The limit is no longer disarmed on a power-up ramp: with drive starting at vin the trip current
+starts at zero and grows as the buffer settles. The power rows hold without any arming circuit. The
+power-up overshoot is 62.8, 59.4 and 67.8 mV with one rise of power-good at 1.7357, 1.7375 and
+1.7335 V, the restart overshoot 34.3 to 64.8 mV with two rises, and the output at 110 us 1.7999 to
+1.8012 V (power, power_cycle and function, typical, slow and fast, no mismatch, extracted blocks,
+e4e9d05).
+
+Current limit reference buffer margin
+-------------------------------------
+
+The buffer alone (limit_block bench, 1 uA tail, 10 mV step of vref through 10 kohm) overshot by
+27.0, 34.0 and 18.8% at typical, slow and fast. A copy of the block with a Tian probe between rt and
+the pair's gate, run outside the configuration, gave 32.3, 24.4 and 42.4 deg of margin at 2.0, 2.3
+and 1.8 MHz (schematic, the corner's supply). The second pole is rt itself: 1 Mohm against about
+0.12 pF, most of it the res_high_po's own capacitance at that end, near 1.3 MHz and so below the
+crossover. With more capacitance alone, 8 pF gave 65.4, 57.6 and 73.2 deg and a buffer five times
+slower. Three units of the old capacitor (about 2.9 pF) now reach drive through 30 kohm of
+res_high_po, whose zero sits near the pole at rt and tracks it over the resistor corners. The margin
+is 70.6, 65.4 and 75.8 deg at 3.6 V and 71.2, 66.0 and 73.6 deg at 2.1 V, and 71.4 and 72.2 deg at
+slow and fast with the tail currents that the bias block gives there at 3.6 V (0.71 and 1.34 uA).
+The step's overshoot is 0.13% or less at every corner and both supplies (limit_block, schematic,
+e4e9d05).
+
+Limit margin read one turn high
+-------------------------------
+
+Once drive followed vin, limit_margin_short read 428.31 deg at slow while its crossing at 33 MHz had
+68.3 deg (short, slow, 3.6 V, extracted blocks). With the limit's loop broken in the sense line the
+regulator keeps a lightly damped pair near 0.35 to 0.4 MHz at slow, set by the core's supply feed:
+with rvin_core taken to 1 milliohm it turns the phase down and the margin reads about 69 deg. With
+drive riding on vin_core, the pair lies on the other side, the phase turns up by about 236 deg
+through it (4000 points a decade), and cph carries the extra turn up to the crossover. The closed
+loop does not ring: the current into the short stays within 1 uA over 5 us (short_start at slow, in
+a run with the short held to 20 us). The short bench now reduces both limit margins to one turn
+(``measure/wrap.inc``), which reads 67.8, 68.3 and 69.2 deg at the short and 104.8, 110.9 and 102.7
+deg in the overload (short, typical, slow and fast, e4e9d05). Note that with such a pair in the
+broken loop the margin alone does not show that the loop is stable. The short's transient rows show
+it.
+
+Start into a shorted output
+---------------------------
+
+The input ramping from 0 to 3.6 V in 10 us into a 1 ohm short (short_start) draws up to 111.9, 118.4
+and 128.7 mA before the limit acts, then settles to 44.7, 43.9 and 47.7 mA, and the output peaks at
+1.813, 1.803 and 1.843 V when the short is released (typical, slow, fast, extracted blocks,
+e4e9d05). Until the buffer has pulled drive down, the copy current into the replica is near zero,
+the cascode's gate is carried up with the sense line by its own gate capacitance, and no sense
+current reaches compare. The bias starts near 1.6 V of input at fast, and the buffer then slews
+drive by 1.4 V into about 3.5 pF, so the limit acts at 7.3 us. With the first 1 pF moved to vin
+alone it acted at 6.05 us and the peak was 119.6 mA (fast). The peak is printed as start_peak_ma,
+and no row holds it.
