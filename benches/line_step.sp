@@ -9,7 +9,8 @@ rsup vsup vin 0.5
 vref0 vref_src 0 1.2
 rref vref_src vref 10k
 
-xdut vin vout vref pgood 0 eldrail
+ren vsup en 1k
+xdut vin vout vref en pgood 0 eldrail
 * 20 mA at 1.8 V
 rload vout 0 90
 

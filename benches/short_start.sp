@@ -2,17 +2,23 @@
 .include ../spice/eldrail.spice
 .param vdd=3.6
 
-* start 0 ramps the input from 0 to vdd in 10 us into the short, start 1 holds the input at vdd
-* from the operating point
+* start 0 ramps the input from 0 to vdd in 10 us into the short, with en following it as a tie to
+* the input would. start 1 holds the input at vdd from the operating point, and en rises from
+* 1.8 V logic with a 1 us edge at 2 us
 .param start=0
 .param vin_first={start*vdd}
+.param en_early={(1 - start)*0.2*vdd}
+.param en_edge={start*1.8 + (1 - start)*0.3*vdd}
+.param en_top={start*1.8 + (1 - start)*vdd}
 
 vsup vsup 0 pwl(0 {vin_first} 10u {vdd})
 rsup vsup vin 0.5
 vref0 vref_src 0 1.2
 rref vref_src vref 10k
 
-xdut vin vout vref pgood 0 eldrail
+ven en_src 0 pwl(0 0 2u {en_early} 3u {en_edge} 10u {en_top})
+ren en_src en 1k
+xdut vin vout vref en pgood 0 eldrail
 * 20 mA at 1.8 V
 rload vout 0 90
 
