@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-BLOCK_BENCHES = {"ea_block", "ea_dc", "pgood_block", "bias_start"}
+BLOCK_BENCHES = {"ea_block", "ea_dc", "pgood_block", "bias_start", "bias_enable", "enable_threshold", "limit_block"}
 
 
 def load_config(path, root=ROOT, included=False):
