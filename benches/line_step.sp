@@ -1,4 +1,4 @@
-* eldrail input step 2.4 to 3.6 V and back, 1 us edges, at 20 mA
+* eldrail input step from vin_low to 3.6 V and back, 1 us edges, at 20 mA
 .include ../spice/eldrail.spice
 .param vdd=3.6
 .param vin_low=2.4
