@@ -20,14 +20,27 @@ rkeep_fold_flat xdut.xloop.xcore.xea_bias_fold 0 1e15
 rkeep_pcascode xdut.xloop.xcore.xea.bias_pcascode 0 1e15
 rkeep_pcascode_flat xdut.xloop.xcore.xea_bias_pcascode 0 1e15
 
+* step pacer on bench nodes
+* ngspice has one maximum step for a whole transient. Three phases of a 7.2 MHz sine on 1 pF keep
+* its truncation-error step between 16 and 20 ns wherever pace_window is 1 (up to 12 us and from
+* 60 to 70 us), with no breakpoint inside those windows, and the 1 us maximum acts elsewhere
+vpace_window pace_window 0 pwl(0 1 12u 1 12.1u 0 59.9u 0 60u 1 70u 1 70.1u 0)
+bpace1 pace1 0 v = v(pace_window)*sin(2*pi*7.2meg*time)
+bpace2 pace2 0 v = v(pace_window)*sin(2*pi*7.2meg*time + 2*pi/3)
+bpace3 pace3 0 v = v(pace_window)*sin(2*pi*7.2meg*time + 4*pi/3)
+cpace1 pace1 0 1p
+cpace2 pace2 0 1p
+cpace3 pace3 0 1p
+
 .control
 set num_threads=1
 save v(vout) v(pgood) v(xdut.xloop.gate) v(vin) v(xdut.xloop.vin_core) v(xdut.xloop.xcore.xea.bias_fold) v(xdut.xloop.xcore.xea_bias_fold) v(xdut.xloop.xcore.xea.bias_pcascode)
 save v(xdut.xloop.xcore.xea_bias_pcascode)
-* steps of at most 20 ns. At 50 ns the power-good rise read up to 5.1 mV high (1.7572 against
-* 1.7521 V at the sf crossing) and trapezoidal ringing put a two-point spike on power-good during
-* the power-down; at 100 ns more so, and gear integration moved the fall threshold by 11 mV
-tran 20n 72u 0 20n
+* steps of at most 20 ns on the rise and the fall, from the pacer. At 50 ns the power-good rise read
+* up to 5.1 mV high (1.7572 against 1.7521 V at the sf crossing) and trapezoidal ringing put a
+* two-point spike on power-good during the power-down; at 100 ns more so, and gear integration moved
+* the fall threshold by 11 mV
+tran 20n 72u 0 1u
 
 * power-up settling and overshoot, against the output at the end of the hold
 meas tran vout_final find v(vout) at=59u
