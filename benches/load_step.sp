@@ -10,10 +10,23 @@ rref vref_src vref 10k
 xdut vin vout vref pgood 0 eldrail
 iload vout 0 pwl(0 100u 10u 100u 11u 20m 30u 20m 31u 100u 50u 100u)
 
+* step pacer on bench nodes
+* ngspice has one maximum step for a whole transient. Three phases of a 28.8 MHz sine on 1 pF keep
+* its truncation-error step between 4 and 5 ns for 2.5 us from the start of each load edge, with no
+* breakpoint inside those windows, and the 1 us maximum acts elsewhere
+vpace_window pace_window 0 pwl(0 0 9.9u 0 10u 1 12.5u 1 12.6u 0 29.9u 0 30u 1 32.5u 1 32.6u 0)
+bpace1 pace1 0 v = v(pace_window)*sin(2*pi*28.8meg*time)
+bpace2 pace2 0 v = v(pace_window)*sin(2*pi*28.8meg*time + 2*pi/3)
+bpace3 pace3 0 v = v(pace_window)*sin(2*pi*28.8meg*time + 4*pi/3)
+cpace1 pace1 0 1p
+cpace2 pace2 0 1p
+cpace3 pace3 0 1p
+
 .control
 set num_threads=1
 save v(vout) v(xdut.xloop.gate) v(xdut.xloop.xcore.x)
-tran 5n 50u 0 5n
+* steps of at most 5 ns on the load edges, from the pacer
+tran 5n 50u 0 1u
 
 * rising load at 10 us
 meas tran before_up find v(vout) at=10u
