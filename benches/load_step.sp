@@ -12,8 +12,8 @@ iload vout 0 pwl(0 100u 10u 100u 11u 20m 30u 20m 31u 100u 50u 100u)
 
 * step pacer on bench nodes
 * ngspice has one maximum step for a whole transient. Three phases of a 28.8 MHz sine on 1 pF keep
-* its truncation-error step between 4 and 5 ns for 2.5 us from the start of each load edge, with no
-* breakpoint inside those windows, and the 1 us maximum acts elsewhere
+* its truncation-error step between 4 and 5 ns for 2.5 us from the start of each load edge, with
+* breakpoints only at the windows' edges, and the 1 us maximum acts elsewhere
 vpace_window pace_window 0 pwl(0 0 9.9u 0 10u 1 12.5u 1 12.6u 0 29.9u 0 30u 1 32.5u 1 32.6u 0)
 bpace1 pace1 0 v = v(pace_window)*sin(2*pi*28.8meg*time)
 bpace2 pace2 0 v = v(pace_window)*sin(2*pi*28.8meg*time + 2*pi/3)

@@ -23,8 +23,8 @@ rkeep_pcascode_flat xdut.xloop.xcore.xea_bias_pcascode 0 1e15
 * step pacer on bench nodes
 * ngspice has one maximum step for a whole transient. Three phases of a 7.2 MHz sine on 1 pF keep
 * its truncation-error step between 16 and 20 ns wherever pace_window is 1 (up to 12 us and from
-* 60 to 70 us), with no breakpoint inside those windows, and the 1 us maximum acts elsewhere. A
-* 14.4 MHz term holds the step near 10 ns from 4.5 to 7 us, because at 16 to 20 ns the step
+* 60 to 70 us), with breakpoints only at the windows' edges, and the 1 us maximum acts elsewhere.
+* A 14.4 MHz term holds the step near 10 ns from 4.5 to 7 us, because at 16 to 20 ns the step
 * sometimes jumps power-good's rising edge, and the rise then read up to 3.4 mV low
 vpace_window pace_window 0 pwl(0 1 12u 1 12.1u 0 59.9u 0 60u 1 70u 1 70.1u 0)
 vpace_fine pace_fine 0 pwl(0 0 4.4u 0 4.5u 1 7u 1 7.1u 0)

@@ -15,7 +15,7 @@ rload vout 0 90
 * step pacer on bench nodes
 * ngspice has one maximum step for a whole transient. Three phases of a 7.2 MHz sine on 1 pF keep
 * its truncation-error step between 16 and 20 ns on each ramp (up to 12 us, 50 to 60 us and
-* 70 to 82 us), with no breakpoint inside those windows, and the 1 us maximum acts elsewhere
+* 70 to 82 us), with breakpoints only at the windows' edges, and the 1 us maximum acts elsewhere
 vpace_window pace_window 0 pwl(0 1 12u 1 12.1u 0 49.9u 0 50u 1 60u 1 60.1u 0 69.9u 0 70u 1 82u 1 82.1u 0)
 bpace1 pace1 0 v = v(pace_window)*sin(2*pi*7.2meg*time)
 bpace2 pace2 0 v = v(pace_window)*sin(2*pi*7.2meg*time + 2*pi/3)

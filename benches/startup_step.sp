@@ -14,8 +14,8 @@ istep vout 0 pwl(0 0 60u 0 61u 19.9m 80u 19.9m 81u 0)
 
 * step pacer on bench nodes
 * ngspice has one maximum step for a whole transient. Three phases of a 14.4 MHz sine on 1 pF keep
-* its truncation-error step between 8 and 10 ns for 2 us from the start of each load edge, with no
-* breakpoint inside those windows, and the 1 us maximum acts elsewhere
+* its truncation-error step between 8 and 10 ns for 2 us from the start of each load edge, with
+* breakpoints only at the windows' edges, and the 1 us maximum acts elsewhere
 vpace_window pace_window 0 pwl(0 0 59.9u 0 60u 1 62u 1 62.1u 0 79.9u 0 80u 1 82u 1 82.1u 0)
 bpace1 pace1 0 v = v(pace_window)*sin(2*pi*14.4meg*time)
 bpace2 pace2 0 v = v(pace_window)*sin(2*pi*14.4meg*time + 2*pi/3)

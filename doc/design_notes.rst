@@ -956,3 +956,70 @@ transient, so every point continues from the one before. It read 27.760, 33.455 
 d11fab0), and a ramp four times slower read the same load at slow to 0.1 uA (``signoff sim`` of
 load_margin on the extracted blocks). Each run takes about 20 s of simulation instead of 48 to
 242 s.
+
+Step pacing in the transient benches
+------------------------------------
+
+The power bench held every step to 20 ns, which power-good's rise and fall readings need. ngspice
+takes one maximum step for a whole transient, so the 45 us hold, where nothing moves, took 62% of
+the bench's time points, and the bench took 43% of the sign-off's processor time. A looser maximum
+step with a tighter truncation error moved the fall threshold at fast by 1.3 to 4.5 mV, against the
+2.2 mV that pgood_fall_centred has to spare. Neither of the usual ways round one maximum step
+serves. A stopped transient takes its maximum step from the tran command again when it resumes
+(from ngspice's source, not tried), and a breakpoint restarts the integration at first order
+with a tenth of the step, which costs about four time points for every forced one.
+
+Each of the four benches below now paces its own step. Three phases of a sine drive 1 pF bench
+capacitors, scaled by a window source. Their truncation error keeps the step near 0.8 over the
+angular frequency wherever the window is 1, and with three phases one of them is always near its
+largest current, so the step moves by less than 20%. Outside the windows the maximum step is 1 us.
+The window sources add breakpoints only at the windows' edges, which sit on the breakpoints of the
+supply or the load source where these exist.
+
+============  =====================================================  ==========  ==============
+bench         windows                                                step (ns)   old step (ns)
+============  =====================================================  ==========  ==============
+power         0 to 12 us and 60 to 70 us, 4.5 to 7 us finer         16 to 20,   20
+                                                                     about 10
+power_cycle   0 to 12, 50 to 60 and 70 to 82 us                      16 to 20    20
+startup_step  2 us from the start of each load edge                  8 to 10     10
+load_step     2.5 us from the start of each load edge                4 to 5      5
+============  =====================================================  ==========  ==============
+
+At 16 to 20 ns the step sometimes jumped power-good's rising edge, and the crossing was then
+interpolated across the whole step. The rise read 1.5 to 3.4 mV below a run with 5 ns steps
+(power, fast, samples 2, 5, 6, 7 and 10), where the old 20 ns steps read 0.5 mV below to 1.5 mV
+above it. The rising edges of all samples lie within about 40 ns of each other, so the error is
+nearly the same in every sample and moved the mean of ten samples by 1.6 mV. The finer step from
+4.5 to 7 us brought the rise back within 2.1 mV of the old reading. The fall carries the same
+kind of error, about the output's slope (0.27 to 0.30 V/us) times the step, and reads within 1.2 mV
+of the old reading with no shift of the mean.
+
+The figures before are from commit 255288c and after from 5640cf4 (power) and 901dd95 (the other
+three), each bench run alone with ``signoff sim`` on the extracted blocks at the three corners
+without mismatch, and the power bench also with ten samples at fast.
+
+=============================  ===========================  ======================
+figure                         largest move                 noise of the reading
+=============================  ===========================  ======================
+power pg_rise_v                -2.1 to +1.0 mV              about 3 mV
+power pg_fall_v                -1.2 to +1.1 mV              about 3 mV
+power gate_lag_mv              -1.3 to +6.6 mV              about 6 mV
+power overshoot_mv             -0.14 to +0.07 mV
+power settle_us                0.002 us
+power pg_rises                 none
+power_cycle restart_rise_v     -0.8 mV
+power_cycle casc peak          0.5 mV
+power_cycle overshoot          0.03 mV
+startup_step up_step_mv        +0.7 to +1.0 mV              1.0 to 1.6 mV
+startup_step down_step_mv      +0.4 to +0.5 mV              0.4 to 0.5 mV
+load_step, output             0.09 mV, 0.001 us
+load_step x_travel_mv          0.5 mV
+=============================  ===========================  ======================
+
+The noise of a power-good reading is the output's slope times half a step, and that of gate_lag_mv
+is the lag's own fall (about 0.3 V/us) times a step, because it is read at the first time point
+after the output reaches 1.782 V. For startup_step it is the spread of runs with uniform steps of
+8, 9 and 10 ns at each corner, and the paced dips lie at its top, within 0.1 mV. One run at fast
+now takes 4775, 7008, 2218 and 3132 iterations, against 8595, 15738, 21017 and 20422 before (power,
+power_cycle, startup_step, load_step).

@@ -217,7 +217,8 @@ both ways).
 | ea_block | 3 | 3.9 | 0.2 | 0.1% | 3.9 | 0.2 | 0.1% |
 | all | 332 to 335 | | 176.1 | | | 154.7 | |
 
-The cuts changed no row, corner or sample, and every figure read the same except load_margin's.
+The cuts changed no row, corner or sample. Every figure read the same except load_margin's and,
+within their numerical noise, those of the four benches whose steps are now paced.
 
 | bench | change | work | figures |
 |---|---|---|---|
@@ -225,15 +226,44 @@ The cuts changed no row, corner or sample, and every figure read the same except
 | function | steps of up to 100 ns, 20 ns before | 5514 to 1145 time points | the same at every corner; the divider fault still reads 1.7175 V |
 | iq | steps of up to 500 ns, 100 ns before | 2059 to 462 time points | the same, 113.94 uA |
 | dc, stability, ea_dc | the plain Newton start of each cold operating point skipped (noopiter), which converged at 1 of the 55 operating points of the three runs | 12%, 11% and 19% fewer iterations | the same at every corner and, to five digits, in six samples rerun both ways |
+| power | a step pacer (below) holds steps of 16 to 20 ns up to 12 us and from 60 to 70 us, about 10 ns from 4.5 to 7 us, and up to 1 us in the hold, 20 ns everywhere before | 3647 to 1537 time points and 8759 to 4612 iterations at typical | the rise -2.1 to +1.0 mV and the fall -1.2 to +1.1 mV over the three corners and ten samples at fast, gate_lag_mv -1.3 to +6.6 mV, every other figure within 0.15 mV or 0.003 us; power-good rises once |
+| power_cycle | the pacer at 16 to 20 ns on the three ramps, 20 ns everywhere before | 6574 to 2163 time points and 15738 to 7008 iterations at fast | restart_overshoot_mv within 0.03 mV, restart_rise_v within 0.8 mV; power-good rises twice |
+| startup_step | the pacer at 8 to 10 ns for 2 us from the start of each load edge, 10 ns everywhere before | 10031 to 703 time points and 21017 to 2218 iterations at fast | up_step_mv +0.7 to +1.0 mV and down_step_mv +0.4 to +0.5 mV, inside or within 0.1 mV of the spread of uniform 8, 9 and 10 ns steps |
+| load_step | the pacer at 4 to 5 ns for 2.5 us from the start of each load edge, 5 ns everywhere before | 10020 to 1324 time points and 20422 to 3132 iterations at fast | within 0.09 mV and 0.001 us on the output, 0.5 mV on x_travel_mv |
 
-The power bench, 43% of the whole, was not cut. Its steps are held to 20 ns for power-good's rise
-and fall, and ngspice has one maximum step for a whole transient, so the hold from 15 to 60 us,
-where nothing moves, takes 62% of its time points. With steps of up to 100 ns and a tighter
-truncation error (trtol 2) the fall threshold at fast moved by 4.5 mV, and with 200 ns and trtol 1
-by 1.3 mV, where pgood_fall_centred has 2.2 mV to spare. Even the KLU solver alone, which saved 5%
-of the time, moved it by 0.8 mV. load_step and startup_step read their dips within 50 ns of the
-start of a load edge, where the 100 pF alone would fall 0.2 V, and steps of 10 or 20 ns in place of
-5 and 10 ns moved them by 0.5 to 2.1 mV, so they were not cut either.
+The power bench's steps are held to 20 ns for power-good's rise and fall, and ngspice has one
+maximum step for a whole transient, so the hold from 15 to 60 us, where nothing moves, took 62% of
+its time points. Looser global step control moved the fall threshold at fast by 4.5 mV (100 ns and
+trtol 2), 1.3 mV (200 ns and trtol 1) and 0.8 mV (the KLU solver alone), where pgood_fall_centred
+has 2.2 mV to spare. Instead, the power bench and the three benches that read a restart or load
+edges now pace their own steps: three phases of a sine on bench capacitors, scaled by a window
+source, hold the truncation-error step at the bench's old maximum step where a figure is read, and
+the maximum step is 1 us elsewhere (`doc/design_notes.rst`, "Step pacing in the transient
+benches").
+
+The figures before are commit 255288c and after commit 5640cf4 (901dd95 for the three other
+benches), each bench run alone with `signoff sim --samples 0 -j 1` at the three corners on the
+extracted blocks, and power also with ten samples at fast. A power-good reading has about 3 mV of
+numerical noise (the output's slope times half a step), gate_lag_mv about 6 mV (it is read at the
+first time point after the output reaches 1.782 V), and the startup_step dips moved by 1.0 to 1.6
+mV between uniform steps of 8, 9 and 10 ns. After the change the whole power bench (93 runs, commit
+5640cf4, two at a time) took 29.5 CPU-minutes by `sweeps/bench_times.py` and gave 1.6088 V for
+pgood_fall_threshold at fast, 1.7448 V for pgood_rise_threshold_mismatch at slow and 1.6182 V for
+pgood_fall_centred at fast, where the results run (73266e1) gave 1.6089, 1.7453 and 1.6182 V. The
+30-sample runs were not made with the old bench.
+
+One run at its slowest corner, run one after another on this machine at a load average of 2 to 3:
+
+| bench | one run before (s) | time points before | one run now (s) | time points now |
+|---|---|---|---|---|
+| power | 35.6 (typical) | 3647 | 19.3 (typical) | 1537 |
+| power_cycle | 70.6 (fast) | 6574 | 26.7 (fast) | 2163 |
+| startup_step | 81.0 (typical) | 10032 | 12.1 (slow) | 716 |
+| load_step | 80.7 (fast) | 10020 | 15.0 (slow) | 1324 |
+
+Scaled by these ratios, the table's one-run times of the four benches become 23.0, 34.2, 16.5 and
+20.8 s, and their CPU-minutes 35.7, 1.7, 0.8 and 1.0, about 42 fewer than the 81.5 that they take
+in the table.
 
 The drawn blocks' own configurations, each run whole with `signoff run -j 1`:
 
@@ -245,7 +275,8 @@ The drawn blocks' own configurations, each run whole with `signoff run -j 1`:
 | eldrail_divider | 1.2 | 1 min 24 s |
 
 Taken as 12% off the regulator's benches, the cuts would bring the 99.2 CPU-minutes of the last
-`.ci/run` to about 88. This estimate was not checked by a `.ci/run`.
+`.ci/run` to about 88. The step pacing takes about 27% off the table's sum, which would bring it to
+about 64. Neither estimate was checked by a `.ci/run`.
 
 ## Current limit
 
