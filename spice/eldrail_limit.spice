@@ -34,7 +34,7 @@ xcascode sn bias sense vin sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=34.8 as=3
 * until the buffer regulates, the trip is near zero and the replica has no current, so start holds
 * the limit in a mode of its own. A replica current that does not wait for the reference lets the
 * cascode pass the sense current as soon as the pass device conducts, and a floor from vin through a
-* resistor stands in for the trip, at 0.87 to 1.05 of it in a short. A trip that starts at zero held a normal
+* resistor stands in for the trip, at 0.73 to 0.93 of it in a short. A trip that starts at zero held a normal
 * start below power-good's threshold until the reference came up, at slow not before the input's
 * ramp had ended
 xstart_kick on start sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -92,10 +92,10 @@ xpull pull compare vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48
 
 * more pull while starting
 * near 1.5 V of input compare has only about 0.3 V left, and the amplifier's start-up pulls the gate
-* down with 100 uA or more. Four times the gain holds the start into a short there. The gate is
-* switched rather than the drain, because 36 um of gate on compare took 13 deg from the limit's
-* margin in a short
-xpull_start pull pull_start vin vin sky130_fd_pr__pfet_g5v0d10v5 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* down with 100 uA or more. About seven times the pull holds the start into a short there, with
+* 49 deg or more of margin in a short. The gate is switched rather than the drain, because 36 by
+* 1 um of gate left on compare took 13 deg from the margin after the start
+xpull_start pull pull_start vin vin sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xpull_start_on_p pull_start running compare vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpull_start_on_n pull_start starting compare vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpull_start_off pull_start starting vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
