@@ -34,9 +34,9 @@ xcascode sn bias sense vin sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=34.8 as=3
 * until the buffer regulates, the trip is near zero and the replica has no current, so start holds
 * the limit in a mode of its own. A replica current that does not wait for the reference lets the
 * cascode pass the sense current as soon as the pass device conducts, and a floor from vin through a
-* resistor stands in for the trip, at 0.73 to 0.93 of it in a short. A trip that starts at zero held a normal
-* start below power-good's threshold until the reference came up, at slow not before the input's
-* ramp had ended
+* resistor stands in for the trip, at 0.83 to 1.07 of it in a short. A trip that starts at zero held
+* a normal start below power-good's threshold until the reference came up, at slow not before the
+* input's ramp had ended
 xstart_kick on start sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xstart_pull1 start_pull1 vss on vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_pull2 start_pull2 vss start_pull1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,10 +60,10 @@ xreplica_start bias start replica_start vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 
 xreplica_start_sink replica_start vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * floor
-* the floor is the excess diode's source-gate voltage across 13 kohm, which follows the reference
+* the floor is the excess diode's source-gate voltage across 11 kohm, which follows the reference
 * over the corners because both sit on res_high_po
 xfloor_switch floor_top running vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfloor_res floor_top compare vss sky130_fd_pr__res_high_po w=0.35 l=12
+xfloor_res floor_top compare vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * trip steered away while starting
 * the trip units stay on drive and their current goes to vss, so the trip reaches compare whole and
@@ -93,7 +93,7 @@ xpull pull compare vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48
 * more pull while starting
 * near 1.5 V of input compare has only about 0.3 V left, and the amplifier's start-up pulls the gate
 * down with 100 uA or more. About seven times the pull holds the start into a short there, with
-* 49 deg or more of margin in a short. The gate is switched rather than the drain, because 36 by
+* 54 deg or more of margin in a short. The gate is switched rather than the drain, because 36 by
 * 1 um of gate left on compare took 13 deg from the margin after the start
 xpull_start pull pull_start vin vin sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xpull_start_on_p pull_start running compare vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
