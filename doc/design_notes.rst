@@ -1074,3 +1074,90 @@ current reaches compare. The bias starts near 1.6 V of input at fast, and the bu
 drive by 1.4 V into about 3.5 pF, so the limit acts at 7.3 us. With the first 1 pF moved to vin
 alone it acted at 6.05 us and the peak was 119.6 mA (fast). The peak is printed as start_peak_ma,
 and no row holds it.
+
+Current limit armed from the start of a ramp
+--------------------------------------------
+
+The replica below the sense cascode took its current from the reference copy alone. Until the
+buffer had pulled drive down, the cascode's gate rode up with the sense line and the wells, no
+sense current reached compare, and a start into the 1 ohm short drew what the gate clamp allowed,
+110.9, 118.4 and 128.1 mA at typical, slow and fast (short_start, start 0, extracted blocks,
+70a9f5d). The limit's pull first carried 5 uA at 8.55, 10.67 and 7.22 us, read in copies of those
+runs' decks with a probe in the pull.
+
+A replica current drawn until the reference copy flowed brought the peaks to 47.9, 45.9 and
+53.5 mA (typical, slow, fast, schematic, a trial version that was not committed). The
+trip, which starts at zero, then held a normal start as well. On the power bench the output waited
+near 0.3 V until the reference came up and then rose at about 1.7 V/us, so power-good rose at
+1.7637 V at fast against the 1.755 V of pgood_rise_threshold, and at slow the output reached 1.8 V
+only at 11.3 us, after the ramp, where the bench's gate_lag_v has no window (power, schematic, no
+mismatch). The reference cannot come earlier. Drive goes no lower than about 0.45 V, so at slow rt
+reaches 1.2 V only from about 2.0 V of input, while a normal start passes power-good's threshold
+near 1.81 V.
+
+The limit now starts in a mode of its own. on lifts start through a 6 um MIM capacitor, three long
+pmos from on hold it up, and a copy of the buffer's load diode pulls it down once rt is within
+about 80 mV of vref. While start is high:
+
+- a switch in series with a device whose gate is on vref draws 0.24 to 0.51 uA through the
+  replica at any input, so the cascode conducts as soon as the pass device does and the sense drain
+  of a normal start stays near vout;
+- 10 um of res_high_po (about 11 kohm) from vin to compare stands in for the trip, and the trip
+  units' current goes to vss;
+- a second pull device of 36 by 0.5 um, its gate switched onto compare, adds about six times the
+  pull.
+
+Two inverters take the floor off compare before the trip reaches it. With start held high in a
+copy of the short deck (xready's gate on vin), the floor is 41.6, 46.6 and 39.4 mA in the short
+against 44.5, 43.5 and 47.5 mA after the start, and the limit's margin is 63.7, 54.3 and 65.6 deg in
+the short and 109.8, 101.7 and 109.6 deg in the overload (typical, slow, fast, schematic, 0bc77ab).
+
+Several versions failed on the way, all on the schematic unless named:
+
+- A reset of twice the ready current lost to the pull-up at slow, start stayed at 2.33 V, and the
+  limit settled on its floor at 38.9 mA.
+- With start falling slowly, the trip reached compare before the floor had left, and en rising
+  into the short peaked at 69.6 mA at typical.
+- A replica current from a 0.42 by 4 um nmos with its gate on start drew several uA, pulled the
+  sense drain 0.3 V below vout, and held a normal start at 1.63 to 1.70 V at fast until the
+  end of the start.
+- A start pull switched by a pmos alone kept its gate above 0.9 V, so it did nothing near 1.5 V
+  of input. Switched at its drain instead, 36 by 1 um of gate left on compare took the short's
+  margin from 65.0 to 52.0 deg (short, typical).
+- Start pulls of 12 and 18 um peaked at 60.0 to 65.0 mA (short_start, start 0, typical and slow,
+  extracted blocks), 36 by 1 um at 59.1 mA at slow (c7c50e9), and 72 by 0.5 um left 32.8 deg of
+  margin at slow with start held.
+- A floor of 12 um left a normal power-up at fast 1.3% low (1.777 V) from 6.5 to 7.7 us, until the
+  trip took over (power, fast, no mismatch, extracted blocks, c9948b9).
+
+The start into the short, extracted blocks, 0bc77ab. The limit acts where its pull first carries
+5 uA, from the same probe as above.
+
+======  =======  ========  ==========  ============  ==========================
+start   corner   peak mA   settled mA  release peak  limit acts
+======  =======  ========  ==========  ============  ==========================
+0       typical  46.15     44.54       1.813 V       4.31 us, 1.54 V, 31.8 mA
+0       slow     53.78     43.86       1.803 V       4.63 us, 1.65 V, 36.3 mA
+0       fast     52.57     47.50       1.842 V       4.03 us, 1.44 V, 29.0 mA
+1       typical  44.61     44.53       1.813 V       5.79 us, 0.10 us after 5 mA
+1       slow     46.81     43.55       1.803 V       5.54 us, 0.09 us after 5 mA
+1       fast     48.97     47.49       1.842 V       5.58 us, 0.15 us after 5 mA
+======  =======  ========  ==========  ============  ==========================
+
+Before the floor is reached on a ramp the pass device itself carries less than the floor. The
+largest peaks come from two events. At slow the amplifier's start-up turns its output cascode on
+near 1.77 V of input while casc is still held low, and the gate falls by 0.25 V in about 60 ns. At
+fast the trip replaces a floor some 9 mA below it and the limit's loop overshoots by about 4 mA.
+short_start_peak holds the peak to 60 mA, the top of the window that the settled short current
+already has, and leaves 6 mA at the worst case.
+
+Nothing else moved outside its row (no mismatch unless named, extracted blocks, 0bc77ab). The
+power-up overshoot is 63.4, 57.2 and 48.8 mV with power-good rising once at 1.7347, 1.7322 and
+1.7327 V, and the restart overshoot 49.8, 30.8 and 45.0 mV with two rises (power and power_cycle,
+typical, slow, fast). The line step dips 80.9, 123.6 and 55.8 mV. The short settles at 44.5, 43.5 and
+47.5 mA with 65.0, 65.4 and 66.2 deg of margin, the overload with 100.4 to 108.8 deg, and the release
+peaks at 1.843 V or less. limit_clear_of_load is 0.0016% or less at -40 and 85 C and 0.020% or less
+in 30 samples at slow. shutdown_current is 0.096 uA at fast and ground_current 115.27 uA at typical,
+1.02 uA more than at 70a9f5d. limit_reference_overshoot is 0.19% or less (limit_block, schematic). One
+short_start run takes 14.4 s of ngspice (fast, start 0), and about 55 s in ``signoff sim`` with the
+extraction of the drawn blocks.
