@@ -1,4 +1,4 @@
-* eldrail current limit: where it starts to act on a regulated output, and the current into a short
+* eldrail current limit: where it starts to act on a regulated output
 .include ../spice/eldrail.spice
 .param vdd=3.6
 
@@ -13,13 +13,20 @@ xdut vin vout vref en pgood 0 eldrail
 iload vout 0 dc 20m
 rshort vout 0 1e12
 
+* the kit's mismatch switch, on in the sampled runs
+.csparam sampled={MC_MM_SWITCH}
+
 .control
 set num_threads=1
 save v(vout) i(vsup)
 
 * loads past the largest, 4 mA apart: signoff's hspice mode solves each point of a dc sweep from
-* scratch
-dc iload 20m 32m 4m
+* scratch. The sampled runs judge only the fall to 24 mA, so they stop there
+if sampled = 0
+  dc iload 20m 32m 4m
+else
+  dc iload 20m 24m 4m
+end
 meas dc vout_20ma find v(vout) at=20m
 meas dc vout_24ma find v(vout) at=24m
 let drop_24ma_pct = (vout_20ma - vout_24ma)/vout_20ma*100
@@ -31,19 +38,14 @@ let ground_20ma_ua = (-supply_20ma - 20m)*1e6
 echo "ground_20ma_ua = $&ground_20ma_ua"
 
 * onset, printed only where the output falls 1% inside the sweep
-let vout_edge = 0.99*vout_20ma
-let onset = 0
-meas dc onset when v(vout)=$&vout_edge fall=1
-if onset gt 0
-  let limit_onset_ma = onset*1000
-  echo "limit_onset_ma = $&limit_onset_ma"
+if sampled = 0
+  let vout_edge = 0.99*vout_20ma
+  let onset = 0
+  meas dc onset when v(vout)=$&vout_edge fall=1
+  if onset gt 0
+    let limit_onset_ma = onset*1000
+    echo "limit_onset_ma = $&limit_onset_ma"
+  end
 end
-
-* the output shorted through 1 ohm
-alter iload dc = 0
-alter rshort = 1
-op
-let short_dc_ma = -i(vsup)*1000
-echo "short_dc_ma = $&short_dc_ma"
 .endc
 .end

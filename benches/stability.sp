@@ -30,6 +30,9 @@ rkeep_flat null xdut.xcore.xfvf_h 1e15
 * before gmin stepping never converges here, so it is skipped
 .options noopiter
 
+* the kit's mismatch switch, on in the sampled runs
+.csparam sampled={MC_MM_SWITCH}
+
 .control
 set num_threads=1
 save v(drain) i(vprobe) v(xdut.xcore.x)
@@ -53,6 +56,9 @@ meas ac loop_gain_100hz_db find tloop_db at=100
 echo "pm_light_deg = $&pm_light_deg"
 echo "gm_light_db = $&gm_light_db"
 echo "fc_light_hz = $&fc_light_hz"
+
+* the sampled runs judge only the light-load margin, so they stop here
+if sampled = 0
 
 * x servo at 0.1 mA, by the ratio of x's impedance with the servo held and free (Blackman)
 * holding the hold node to ac ground also loads x with the hold resistor, so the loop gain reads slightly low.
@@ -98,5 +104,6 @@ let fc_heavy_hz = loop_fc_hz
 echo "pm_heavy_deg = $&pm_heavy_deg"
 echo "gm_heavy_db = $&gm_heavy_db"
 echo "fc_heavy_hz = $&fc_heavy_hz"
+end
 .endc
 .end
