@@ -11,8 +11,8 @@ rsrc src vin 10
 ven en_src 0 pwl(0 0 20u 0 21u 1.8)
 ren en_src en 1k
 
-xdut vin 0 ib_ea ib_fvf ib_pg ib_lim on off eldrail_bias
-xenable vin 0 en on off gate 0 eldrail_enable
+xdut vin 0 ib_ea ib_fvf ib_pg ib_lim on off clear eldrail_bias
+xenable vin 0 en on off gate 0 clear eldrail_enable
 
 * loads
 * the pass gate, and the other blocks' switches and wiring on on and off

@@ -12,11 +12,11 @@
 vsrc src 0 pwl(0 0 {ramp_us*1u} {vdd})
 rsrc src vin 10
 
-xdut vin 0 ib_ea ib_fvf ib_pg ib_lim on off eldrail_bias
+xdut vin 0 ib_ea ib_fvf ib_pg ib_lim on off clear eldrail_bias
 
 * enable with en tied to the input, and the loads of its lines in the regulator
 ren src en 1k
-xenable vin 0 en on off gate 0 eldrail_enable
+xenable vin 0 en on off gate 0 clear eldrail_enable
 cgate gate 0 5p
 con on 0 120f
 coff off 0 120f

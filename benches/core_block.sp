@@ -11,7 +11,7 @@ vout vout 0 1.8
 iea 0 ib_ea 2u
 ifvf 0 ib_fvf 1u
 * enabled, on at the input and off at vss
-xcore vin 0 vref fb vout gate ib_ea ib_fvf vin 0 eldrail_core
+xcore vin 0 vref fb vout gate ib_ea ib_fvf vin 0 0 eldrail_core
 * gate capacitance of the pass device
 cgate gate 0 5p
 

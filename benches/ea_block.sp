@@ -10,7 +10,7 @@ ibias 0 ib 2u
 vref ref 0 {vref_v}
 rref ref inm 10k noisy=0
 * every amplifier enabled, on at its input and off at vss
-xamp vin 0 inp inm out casc ib vin 0 eldrail_ea
+xamp vin 0 inp inm out casc ib vin 0 0 eldrail_ea
 cout out 0 8p
 ccasc casc casc_ref 3p
 vcasc casc_ref 0 1.8
@@ -30,7 +30,7 @@ vsupply_top supply_top 0 {vdd}
 rsupply_top supply_top vin_top 1
 ibias_top 0 ib_top 2u
 rref_top ref inm_top 10k noisy=0
-xamp_top vin_top 0 inp_top inm_top out_top casc_top ib_top vin_top 0 eldrail_ea
+xamp_top vin_top 0 inp_top inm_top out_top casc_top ib_top vin_top 0 0 eldrail_ea
 cout_top out_top 0 8p
 ccasc_top casc_top casc_ref 3p
 bservo_top servo_error_top 0 v = {vdd - swing_v} - v(out_top)
@@ -45,7 +45,7 @@ vsupply_bottom supply_bottom 0 {vdd}
 rsupply_bottom supply_bottom vin_bottom 1
 ibias_bottom 0 ib_bottom 2u
 rref_bottom ref inm_bottom 10k noisy=0
-xamp_bottom vin_bottom 0 inp_bottom inm_bottom out_bottom casc_bottom ib_bottom vin_bottom 0 eldrail_ea
+xamp_bottom vin_bottom 0 inp_bottom inm_bottom out_bottom casc_bottom ib_bottom vin_bottom 0 0 eldrail_ea
 cout_bottom out_bottom 0 8p
 ccasc_bottom casc_bottom casc_ref 3p
 bservo_bottom servo_error_bottom 0 v = {swing_v} - v(out_bottom)
@@ -61,7 +61,7 @@ rsupply_gm supply_gm vin_gm 1
 ibias_gm 0 ib_gm 2u
 rref_gm ref inm_gm 10k noisy=0
 rinp_gm stim inp_gm 50k noisy=0
-xamp_gm vin_gm 0 inp_gm inm_gm out_gm casc_gm ib_gm vin_gm 0 eldrail_ea
+xamp_gm vin_gm 0 inp_gm inm_gm out_gm casc_gm ib_gm vin_gm 0 0 eldrail_ea
 vforce_gm out_gm 0 {out_v}
 ccasc_gm casc_gm casc_ref 3p
 
@@ -72,7 +72,7 @@ ibias_source 0 ib_source 2u
 rref_source ref inm_source 10k noisy=0
 vhigh high 0 {vref_v + error_v}
 rinp_source high inp_source 50k noisy=0
-xamp_source vin_source 0 inp_source inm_source out_source casc_source ib_source vin_source 0 eldrail_ea
+xamp_source vin_source 0 inp_source inm_source out_source casc_source ib_source vin_source 0 0 eldrail_ea
 vforce_source out_source 0 {out_v}
 ccasc_source casc_source casc_ref 3p
 
@@ -83,7 +83,7 @@ ibias_sink 0 ib_sink 2u
 rref_sink ref inm_sink 10k noisy=0
 vlow low 0 {vref_v - error_v}
 rinp_sink low inp_sink 50k noisy=0
-xamp_sink vin_sink 0 inp_sink inm_sink out_sink casc_sink ib_sink vin_sink 0 eldrail_ea
+xamp_sink vin_sink 0 inp_sink inm_sink out_sink casc_sink ib_sink vin_sink 0 0 eldrail_ea
 vforce_sink out_sink 0 {out_v}
 ccasc_sink casc_sink casc_ref 3p
 

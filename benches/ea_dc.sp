@@ -11,7 +11,7 @@ ibias 0 ib 2u
 vref ref 0 {vref_v}
 rref ref inm 10k
 * every amplifier enabled, on at its input and off at vss
-xamp vin 0 inp inm out casc ib vin 0 eldrail_ea
+xamp vin 0 inp inm out casc ib vin 0 0 eldrail_ea
 bdrive drive 0 v = {vref_v} + 1000*({out_v} - v(out))
 rinp drive inp 50k
 
@@ -22,7 +22,7 @@ ibias_source 0 ib_source 2u
 rref_source ref inm_source 10k
 vhigh high 0 {vref_v}
 rinp_source high inp_source 50k
-xamp_source vin_source 0 inp_source inm_source out_source casc_source ib_source vin_source 0 eldrail_ea
+xamp_source vin_source 0 inp_source inm_source out_source casc_source ib_source vin_source 0 0 eldrail_ea
 vforce_source out_source 0 {out_v}
 
 * sink side: out held at 1.0 V, inp swept below inm
@@ -32,7 +32,7 @@ ibias_sink 0 ib_sink 2u
 rref_sink ref inm_sink 10k
 vlow low 0 {vref_v}
 rinp_sink low inp_sink 50k
-xamp_sink vin_sink 0 inp_sink inm_sink out_sink casc_sink ib_sink vin_sink 0 eldrail_ea
+xamp_sink vin_sink 0 inp_sink inm_sink out_sink casc_sink ib_sink vin_sink 0 0 eldrail_ea
 vforce_sink out_sink 0 {out_v}
 
 * the plain Newton start that ngspice tries before gmin stepping fails at most points of the

@@ -10,7 +10,7 @@ rsup vsup vin 0.5
 ven en_src 0 pwl(0 0 60u 1.8 70u 1.8 80u {vdd} 90u {vdd} 190u 0)
 ren en_src en 1k
 
-xenable vin 0 en on off gate vout eldrail_enable
+xenable vin 0 en on off gate vout 0 eldrail_enable
 
 * loads
 * the switches and wiring on on and off, the pass gate with its wiring, and the output

@@ -24,7 +24,7 @@ xgate_diode gate gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=1 ad=4.
 xsense_finger sense gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.29 ps=30.29
 cgate gate 0 0.2p
 
-xdut vin 0 vref vout sense gate tail vin eldrail_limit
+xdut vin 0 vref vout sense gate tail vin 0 eldrail_limit
 
 .control
 set num_threads=1

@@ -24,6 +24,9 @@ TRANSISTORS = {
     "xoff_pcascode": (1, 1, 1),
     "xoff_ncascode": (1, 1, 1),
     "xoff_start": (1, 1, 1),
+    # power-down clear
+    "xclear_ncascode": (1, 1, 1),
+    "xclear_start": (1, 1, 1),
     # amplifier signal path
     "xinput_p": (20, 1, 20),
     "xinput_m": (20, 1, 20),
@@ -80,7 +83,7 @@ CAPACITORS = ["xc1", "xcm", "xcc", "xbias_pcascode_cap", "xbias_ncascode_cap", "
 SCHEMATIC = ["spice/eldrail_core.spice", "spice/eldrail_ea.spice", "spice/eldrail_fvf.spice"]
 UNITS = "build/gds/units"
 OUT = "build/gds/eldrail_core.gds"
-PORTS = ["vin", "vss", "vref", "fb", "vout", "gate", "ib_ea", "ib_fvf", "on", "off"]
+PORTS = ["vin", "vss", "vref", "fb", "vout", "gate", "ib_ea", "ib_fvf", "on", "off", "clear"]
 
 # drawing rules in use
 TRACK_PITCH = 0.8
@@ -213,7 +216,8 @@ ROWS = [
     [interleave("xmirror_in", "xmirror_out"), ["xcc"]],
     [interleave("xcascode_n_mirror", "xcascode_n_out") + plain("xsink_out", "xstart_gate", "xstart_casc",
                                                           "xstart_release", "xstart_pull",
-                                                          "xsink_diode", "xoff_start", "xoff_ncascode"),
+                                                          "xsink_diode", "xoff_start", "xoff_ncascode",
+                                                          "xclear_ncascode", "xclear_start"),
      ["xstart_cap"],
      spread(M24, ["xmb", "xm6b"]),
      units("xrs") + units("xrz") + units("xrdeg")],

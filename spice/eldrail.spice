@@ -5,11 +5,11 @@ xloop vin vout vout sense sense vref en pgood vss eldrail_open
 * the regulator with the pass device's drain and the current limit's sense line brought out, so
 * testbenches can break the main loop or the limit's loop
 .subckt eldrail_open vin vout drain sense limit_sense vref en pgood vss
-xbias vin_bias vss ib_ea ib_fvf ib_pg ib_lim on off eldrail_bias
-xcore vin_core vss vref_core fb vout_sense gate ib_ea ib_fvf on off eldrail_core
+xbias vin_bias vss ib_ea ib_fvf ib_pg ib_lim on off clear eldrail_bias
+xcore vin_core vss vref_core fb vout_sense gate ib_ea ib_fvf on off clear eldrail_core
 xpass vin_pass gate pass_drain sense vss eldrail_pass
-xlimit vin_core vss vref_core vout limit_sense gate ib_lim on eldrail_limit
-xenable vin_core vss en on off gate vout eldrail_enable
+xlimit vin_core vss vref_core vout limit_sense gate ib_lim on clear eldrail_limit
+xenable vin_core vss en on off gate vout clear eldrail_enable
 xdiv vout_sense vss fb pg_rise pg_fall eldrail_divider
 xpg vin_bias vss vref_core pg_rise pg_fall ib_pg pgood eldrail_pgood
 xcout vout vss eldrail_cout
@@ -45,4 +45,5 @@ cwire_limit_sense sense vss 50f
 cwire_en en vss 30f
 cwire_on on vss 100f
 cwire_off off vss 100f
+cwire_clear clear vss 100f
 .ends eldrail_open

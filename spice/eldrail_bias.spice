@@ -1,4 +1,4 @@
-.subckt eldrail_bias vin vss ib_ea ib_fvf ib_pg ib_lim on off
+.subckt eldrail_bias vin vss ib_ea ib_fvf ib_pg ib_lim on off clear
 
 * pmos mirror
 * w/l 0.35 keeps the mirror in strong inversion for a low drain sensitivity, and leaves xmn2 0.19 V at 1.7 V, ss, -40 C
@@ -59,5 +59,26 @@ xmsu pgate kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=
 xoff_pgate pgate on vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_ngate ngate off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_kick kick off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down clear
+* with the input at 0 V the bias lines, the kick and the start nodes keep charge for tens of us,
+* and a power-up from there starts late and lets power-good rise twice. hold keeps the input's
+* highest level less a pmos threshold, and clear takes it once the input falls below an nmos
+* threshold (0.55 to 0.9 V), so every such node is held at vss, or start at vin, until the input
+* rises past that threshold again. Nothing conducts while the input is up
+xclear_hold_diode hold hold vin hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.8 pF, many times the gates and the wiring that clear drives
+xclear_hold_cap hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* weak, so the pull-down wins as soon as the input passes its threshold
+xclear_up clear vin hold hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_down clear vin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ngate, the kick (pushed below vss by on falling), the output lines and on itself
+xclear_ngate ngate clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear_kick kick clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear_ea ib_ea clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear_fvf ib_fvf clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear_pg ib_pg clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear_lim ib_lim clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear_on on clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends eldrail_bias

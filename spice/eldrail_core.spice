@@ -1,5 +1,5 @@
-.subckt eldrail_core vin vss vref fb vout gate ib_ea ib_fvf on off
-xea vin vss fb vref gate casc ib_ea on off eldrail_ea
+.subckt eldrail_core vin vss vref fb vout gate ib_ea ib_fvf on off clear
+xea vin vss fb vref gate casc ib_ea on off clear eldrail_ea
 xfvf vout vss x ib_fvf eldrail_fvf
 
 * coupling capacitor c1

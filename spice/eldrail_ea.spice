@@ -1,4 +1,4 @@
-.subckt eldrail_ea vin vss inp inm out casc ib on off
+.subckt eldrail_ea vin vss inp inm out casc ib on off clear
 
 * bias diode and nmos mirrors
 * w/l 4 keeps the mirrors near 0.1 V vdsat, so the tail still has 0.21 V margin at the slow corner
@@ -111,5 +111,13 @@ xoff_pcascode bias_pcascode on vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0
 xoff_ncascode bias_ncascode off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * a ramp with en low would otherwise leave start high and its pull-downs against the gate hold
 xoff_start start off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+
+* power-down clear
+* bias_ncascode left charged keeps xstart_release partly on, and start left below vss by the
+* input's fall lags the next ramp. start is tied to vin rather than vss, so that it rides the
+* next ramp from its foot as on a first power-up
+xclear_ncascode bias_ncascode clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear_start start clear vin vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends eldrail_ea

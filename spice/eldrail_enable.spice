@@ -1,4 +1,4 @@
-.subckt eldrail_enable vin vss en on off gate vout
+.subckt eldrail_enable vin vss en on off gate vout clear
 
 * input stage
 * en meets an nmos gate only, so a 1.8 V high never sees a pmos on vin
@@ -43,4 +43,9 @@ xrelease_cap vin release sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * output discharge
 xdischarge drain off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdischarge_res vout drain vss sky130_fd_pr__res_high_po w=2.85 l=8
+
+* power-down clear
+* sense is pushed below vss by the input's fall. Tied to vin, it rides the next ramp from its foot
+* as on a first power-up, so that with en low the first inverter never sees a low input
+xclear_sense sense clear vin vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends eldrail_enable

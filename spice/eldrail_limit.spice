@@ -1,4 +1,4 @@
-.subckt eldrail_limit vin vss vref vout sense pull tail on
+.subckt eldrail_limit vin vss vref vout sense pull tail on clear
 
 * reference buffer
 * vref comes through 10 kohm, so it only sees gates. The bias block sinks 1 uA from tail
@@ -103,4 +103,8 @@ xpull_start_off pull_start starting vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0
 * shutdown
 * drive at vin turns the reference, its 1 Mohm path and the trip off
 xoff_drive drive on vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down clear
+* start is pushed below vss when on falls, and would take less of the next kick
+xclear_start start clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends eldrail_limit

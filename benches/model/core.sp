@@ -4,10 +4,10 @@
 
 vvin vin 0 dc {vdd} ac 0
 * enabled, on at the input and off at vss
-xbias vin 0 ib_ea ib_fvf ib_pg ib_lim vin 0 eldrail_bias
+xbias vin 0 ib_ea ib_fvf ib_pg ib_lim vin 0 clear eldrail_bias
 rpg ib_pg 0 100k
 vlim ib_lim 0 0.3
-xcore vin 0 vref fb vout gate ib_ea ib_fvf vin 0 eldrail_core
+xcore vin 0 vref fb vout gate ib_ea ib_fvf vin 0 clear eldrail_core
 vref vref 0 1.2
 vfb fb 0 dc @LIGHT_FB@ ac 0
 vvout vout 0 dc @LIGHT_VOUT@ ac 0
