@@ -12,7 +12,7 @@ output current near 45 mA into a short.
 
 The blocks are built from g5v0d10v5 transistors, res_high_po and cap_mim_m3_1. The core (amplifier, FVF
 stage, C1, Cc, Cm and the gate clamp), the pass device, the load capacitor and the divider are
-drawn. The bias, the current limit and the comparator are schematics, joined to the drawn blocks by
+drawn. The bias, the current limit, the comparator and the enable are schematics, joined to the drawn blocks by
 wire loads estimated in ``spice/eldrail.spice``, where the pass device's straps are lumped
 resistors computed from its drawing.
 
@@ -34,6 +34,9 @@ Block diagram
           │                     ╚═══════╤════════╤══════════╝   ╔═ eldrail_cout (drawn) ═╗   │
           └─ eldrail_pgood ◀────────────┴────────┘               ║ 100 pF mim array       ╟◀──┘
                └── pgood                                         ╚════════════════════════╝
+
+    en ── eldrail_enable ── on, off ──▶ bias, core, limit;  gate held at vin, vout discharged
+    bias: hold ── clear ──▶ bias, core, limit, enable;  start-up nodes reset while vin is below an nmos threshold
 
 Double frames mark the drawn blocks. The 10 kohm reference resistor is outside the regulator and is
 placed in every testbench.
@@ -126,10 +129,11 @@ The source column says what was simulated:
 
 - "Extracted blocks" is the whole regulator with the core, the pass device, the load capacitor
   and the divider extracted from their layouts (capacitance only), the pass device's straps as
-  lumped resistors, and the bias, the current limit and the comparator as schematics. signoff's
-  own table says "schematic" for these runs, because three blocks have no layout.
-- "Schematic, block alone" is a testbench of one block: the amplifier (ea_block, ea_dc), the
-  divider with the comparator (pgood_block) or the bias (bias_start).
+  lumped resistors, and the bias, the current limit, the comparator and the enable as schematics.
+  signoff's own table says "schematic" for these runs, because four blocks have no layout.
+- "Schematic, block alone" is a testbench of one block or two: the amplifier (ea_block, ea_dc), the
+  divider with the comparator (pgood_block), the bias (bias_start), the bias with the enable
+  (bias_enable), the enable (enable_threshold) or the limit's reference buffer (limit_block).
 - "Model and extracted blocks" compares the real-number model with the transistors.
 
 A row without a figure in the run is listed as not measured. The table does not judge the rows.
@@ -137,6 +141,21 @@ The verdict of the run is in its ``report.json``, and the rows still open are li
 ``signoff/pending``.
 
 .. include:: datasheet_characteristics.rst
+
+Power-down and restart
+----------------------
+
+When the input falls to 0 V, the bias lines, the start-up nodes and the nodes on kick capacitors
+would keep charge, or sit below vss, for tens of us. A power-down clear in the bias block keeps the
+input's highest level, less a pmos threshold, on 0.8 pF and, once the input falls below an nmos
+threshold (0.55 to 0.9 V over the corners), uses it to hold those nodes at vss, or the start nodes
+at vin, until the input rises past that threshold again. A restart therefore starts from the state
+of a first power-up. With the input up the clear draws no current.
+
+In the results run (``power_cycle``: 0 to 3.3 V in 10 us, 40 us held, down to 0 in 10 us, then up
+again in 10 us after 1, 3 or 10 us at 0 V, 90 ohm, extracted blocks) power-good rose once on every
+restart, at 1.7356 to 1.7370 V (typical), 1.7437 to 1.7440 V (slow) and 1.7324 to 1.7335 V (fast),
+the restart overshot by at most 63.7, 58.1 and 31.7 mV and settled within 1% in 6.3 to 6.7 us.
 
 Current limit
 -------------
@@ -149,7 +168,7 @@ mirrors any excess with a gain of 1.5 into the pass gate. In a short the finger'
 follow the output below about a threshold, so the finger reads low and the current settles about
 1.5 times above the onset with the output in regulation. In dropout at low input the finger also
 reads low, and the core's gate clamp sets the load margin. The figures below are from the results
-run (CI run of commit 73266e1) with the input at 3.6 V and the drawn blocks extracted.
+run (CI run of commit d6b44cf) with the input at 3.6 V and the drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -160,39 +179,39 @@ run (CI run of commit 73266e1) with the input at 3.6 V and the drawn blocks extr
      - typical
      - fast
    * - current from the input with the output shorted through 1 ohm beside a 90 ohm load (mA)
-     - 43.7
-     - 44.7
-     - 47.7
+     - 43.5
+     - 44.5
+     - 47.5
    * - current into a 20 ohm overload (mA)
-     - 40.4
-     - 41.2
-     - 43.7
+     - 40.3
+     - 41.1
+     - 43.5
    * - output peak after the short is released in 1 us (V)
      - 1.803
      - 1.813
-     - 1.844
+     - 1.843
    * - settling within 1% after the release (us)
-     - 0.75
-     - 0.60
+     - 0.76
+     - 0.61
      - 0.74
    * - limit loop phase margin in the short and in the overload (deg)
-     - 67.0, 114.4
-     - 66.5, 109.7
-     - 68.7, 108.4
+     - 65.4, 108.8
+     - 65.0, 102.5
+     - 66.2, 100.4
    * - output fall from 20 to 24 mA at -40 and 85 C (%)
      - 0.0013, 0.0016
-     - 0.0012, 0.0016
+     - 0.0013, 0.0016
      - 0.0011, 0.0015
    * - ground current at 20 mA at -40 and 85 C (uA)
-     - 346, 375
-     - 357, 389
-     - 373, 411
+     - 347, 376
+     - 358, 390
+     - 375, 413
 
 The ground current at 20 mA includes the sense finger's 1% of the load, which flows to vss. The
 specification's ground current is taken at 0.1 mA, where the finger carries 1 uA. Power-good falls
 during the short and rises once after its release. The short is released by a conductance that
-falls six decades in 1 us. With 30 mismatch samples at slow and 3.6 V the output falls by 0.0014%
-at most from 20 to 24 mA. In a run of the limit bench with every block a schematic, on the circuit
+falls six decades in 1 us. With 30 mismatch samples at slow and 3.6 V the output moves by 0.022% at most
+from 20 to 24 mA (results run). In a run of the limit bench with every block a schematic, on the circuit
 of commit 73266e1, the dc current into the short spread from 38.9 to 55.1 mA over 30 samples at
 slow and fast, each at -40 and 85 C.
 
@@ -258,7 +277,7 @@ The model bench (``benches/model/run.py``, bench ``model`` of ``signoff/eldrail.
 parameters at each corner from short ngspice runs through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, with the drawn blocks extracted, and writes them as ``eldrail_parameters.svh``
 in its run folder. ``model/eldrail_typical.svh`` holds the set of the typical corner, as written by
-the bench in the CI run of commit 73266e1, and ``make model`` uses it. The model does not cover the
+the bench in the CI run of commit d6b44cf, and ``make model`` uses it. The model does not cover the
 current limit.
 
 .. list-table::
@@ -442,7 +461,8 @@ Layout
 ------
 
 Four blocks are drawn, each by its own script in ``layout/`` (``make layout``), and each picture is
-rendered by ``make picture``.
+rendered by ``make picture``. The areas and the extracted wiring (capacitance summed over the extracted
+netlist) are from the results run of the README, on commit d6b44cf.
 
 .. list-table::
    :header-rows: 1
@@ -454,8 +474,8 @@ rendered by ``make picture``.
      - extracted wiring (fF)
    * - eldrail_core
      - ``layout/eldrail_core.py``
-     - 153,903
-     - 5,356
+     - 160,870
+     - 5,513
    * - eldrail_pass
      - ``layout/eldrail_pass.py``
      - 3,856

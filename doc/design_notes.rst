@@ -1228,3 +1228,167 @@ in 30 samples at slow. shutdown_current is 0.096 uA at fast and ground_current 1
 1.02 uA more than at 70a9f5d. limit_reference_overshoot is 0.19% or less (limit_block, schematic). One
 short_start run takes 14.4 s of ngspice (fast, start 0), and about 55 s in ``signoff sim`` with the
 extraction of the drawn blocks.
+
+Processor time before the first results run with the cuts
+---------------------------------------------------------
+
+The README gave this estimate and the checks of the cuts and the step pacers until the results run
+of d6b44cf measured them. It is kept here as it stood (markdown tables):
+
+::
+
+   The table below was not made from a results run. Each bench was run alone with `signoff sim`
+   at every corner and `at` value of its rows, with `--samples 0` and `-j 1`, on the extracted
+   blocks, on this 8-core machine while other simulations shared it (load average about 4). The
+   before columns are commit d11fab0 and the now columns commit 81db9db. A bench's minutes are its
+   runs in a sign-off times one run at its slowest corner, so they bound it from above, and the sum
+   is about 1.8 times the 99.2 CPU-minutes that the whole `.ci/run` of 88935b7 took. Single runs moved
+   by up to 50% with the machine's load, so for dc, stability and ea_dc the time now is the time
+   before scaled by ngspice's iteration counts (rusage, the run at the slowest corner rerun by hand
+   both ways).
+
+   | bench | runs in a sign-off | one run before (s) | CPU-min before | share before | one run now (s) | CPU-min now | share now |
+   |---|---|---|---|---|---|---|---|
+   | power | 93 (3 corners, 30 samples at each) | 42.5 | 65.9 | 37.4% | 42.5 | 65.9 | 42.6% |
+   | dc | 93 (3 corners, 30 samples at each) | 20.9 | 32.4 | 18.4% | 18.4 | 28.4 | 18.4% |
+   | stability | 33 (3 corners, 30 samples at typical) | 22.4 | 12.3 | 7.0% | 20.0 | 11.0 | 7.1% |
+   | load_margin | 3 | 242.7 | 12.1 | 6.9% | 22.0 | 1.1 | 0.7% |
+   | limit | 36 (3 corners at two temperatures, 30 samples at slow) | 17.5 | 10.5 | 6.0% | 17.5 | 10.5 | 6.8% |
+   | model | 3 | 132.7 | 6.6 | 3.8% | 132.7 | 6.6 | 4.3% |
+   | short | 3 | 127.1 | 6.4 | 3.6% | 127.1 | 6.4 | 4.1% |
+   | ea_dc | 30 to 33 (30 samples at typical) | 11.4 | 6.3 | 3.6% | 9.2 | 5.1 | 3.3% |
+   | load_step | 3 | 112.0 | 5.6 | 3.2% | 112.0 | 5.6 | 3.6% |
+   | startup_step | 3 | 110.6 | 5.5 | 3.1% | 110.6 | 5.5 | 3.6% |
+   | function | 4 (one for the divider fault) | 71.5 | 4.8 | 2.7% | 16.9 | 1.1 | 0.7% |
+   | power_cycle | 3 | 90.5 | 4.5 | 2.6% | 90.5 | 4.5 | 2.9% |
+   | pgood_block | 3 | 24.2 | 1.2 | 0.7% | 24.2 | 1.2 | 0.8% |
+   | bias_start | 12 (two ramps, six for the start-up fault) | 3.9 | 0.8 | 0.4% | 3.9 | 0.8 | 0.5% |
+   | iq | 1 | 25.6 | 0.4 | 0.2% | 11.6 | 0.2 | 0.1% |
+   | noise | 3 | 5.6 | 0.3 | 0.2% | 5.6 | 0.3 | 0.2% |
+   | psrr | 3 | 5.1 | 0.3 | 0.1% | 5.1 | 0.3 | 0.2% |
+   | ea_block | 3 | 3.9 | 0.2 | 0.1% | 3.9 | 0.2 | 0.1% |
+   | all | 332 to 335 | | 176.1 | | | 154.7 | |
+
+   The cuts changed no row, corner or sample. Every figure read the same except load_margin's and,
+   within their numerical noise, those of the four benches whose steps are now paced.
+
+   | bench | change | work | figures |
+   |---|---|---|---|
+   | load_margin | a 2.4 ms load ramp in a transient from the 20 mA operating point, in place of a 25-point dc sweep of cold operating points, 4 of which fell back to a transient operating point at typical and at slow | 1 operating point and 1044 time points | 27.748, 33.447, 38.134 mA before, 27.760, 33.455, 38.137 mA now (slow, typical, fast) |
+   | function | steps of up to 100 ns, 20 ns before | 5514 to 1145 time points | the same at every corner; the divider fault still reads 1.7175 V |
+   | iq | steps of up to 500 ns, 100 ns before | 2059 to 462 time points | the same, 113.94 uA |
+   | dc, stability, ea_dc | the plain Newton start of each cold operating point skipped (noopiter), which converged at 1 of the 55 operating points of the three runs | 12%, 11% and 19% fewer iterations | the same at every corner and, to five digits, in six samples rerun both ways |
+   | power | a step pacer (below) holds steps of 16 to 20 ns up to 12 us and from 60 to 70 us, about 10 ns from 4.5 to 7 us, and up to 1 us in the hold, 20 ns everywhere before | 3647 to 1537 time points and 8759 to 4612 iterations at typical | the rise -2.1 to +1.0 mV and the fall -1.2 to +1.1 mV over the three corners and ten samples at fast, gate_lag_mv -1.3 to +6.6 mV, every other figure within 0.15 mV or 0.003 us; power-good rises once |
+   | power_cycle | the pacer at 16 to 20 ns on the three ramps, 20 ns everywhere before | 6574 to 2163 time points and 15738 to 7008 iterations at fast | restart_overshoot_mv within 0.03 mV, restart_rise_v within 0.8 mV; power-good rises twice |
+   | startup_step | the pacer at 8 to 10 ns for 2 us from the start of each load edge, 10 ns everywhere before | 10031 to 703 time points and 21017 to 2218 iterations at fast | up_step_mv +0.7 to +1.0 mV and down_step_mv +0.4 to +0.5 mV, inside or within 0.1 mV of the spread of uniform 8, 9 and 10 ns steps |
+   | load_step | the pacer at 4 to 5 ns for 2.5 us from the start of each load edge, 5 ns everywhere before | 10020 to 1324 time points and 20422 to 3132 iterations at fast | within 0.09 mV and 0.001 us on the output, 0.5 mV on x_travel_mv |
+
+   The power bench's steps are held to 20 ns for power-good's rise and fall, and ngspice has one
+   maximum step for a whole transient, so the hold from 15 to 60 us, where nothing moves, took 62% of
+   its time points. Looser global step control moved the fall threshold at fast by 4.5 mV (100 ns and
+   trtol 2), 1.3 mV (200 ns and trtol 1) and 0.8 mV (the KLU solver alone), where pgood_fall_centred
+   has 2.2 mV to spare. Instead, the power bench and the three benches that read a restart or load
+   edges now pace their own steps: three phases of a sine on bench capacitors, scaled by a window
+   source, hold the truncation-error step at the bench's old maximum step where a figure is read, and
+   the maximum step is 1 us elsewhere (`doc/design_notes.rst`, "Step pacing in the transient
+   benches").
+
+   The figures before are commit 255288c and after commit 5640cf4 (901dd95 for the three other
+   benches), each bench run alone with `signoff sim --samples 0 -j 1` at the three corners on the
+   extracted blocks, and power also with ten samples at fast. A power-good reading has about 3 mV of
+   numerical noise (the output's slope times half a step), gate_lag_mv about 6 mV (it is read at the
+   first time point after the output reaches 1.782 V), and the startup_step dips moved by 1.0 to 1.6
+   mV between uniform steps of 8, 9 and 10 ns. After the change the whole power bench (93 runs, commit
+   5640cf4, two at a time) took 29.5 CPU-minutes by `sweeps/bench_times.py` and gave 1.6088 V for
+   pgood_fall_threshold at fast, 1.7448 V for pgood_rise_threshold_mismatch at slow and 1.6182 V for
+   pgood_fall_centred at fast, where the results run (73266e1) gave 1.6089, 1.7453 and 1.6182 V. The
+   30-sample runs were not made with the old bench.
+
+   One run at its slowest corner, run one after another on this machine at a load average of 2 to 3:
+
+   | bench | one run before (s) | time points before | one run now (s) | time points now |
+   |---|---|---|---|---|
+   | power | 35.6 (typical) | 3647 | 19.3 (typical) | 1537 |
+   | power_cycle | 70.6 (fast) | 6574 | 26.7 (fast) | 2163 |
+   | startup_step | 81.0 (typical) | 10032 | 12.1 (slow) | 716 |
+   | load_step | 80.7 (fast) | 10020 | 15.0 (slow) | 1324 |
+
+   Scaled by these ratios, the table's one-run times of the four benches become 23.0, 34.2, 16.5 and
+   20.8 s, and their CPU-minutes 35.7, 1.7, 0.8 and 1.0, about 42 fewer than the 81.5 that they take
+   in the table.
+
+   The drawn blocks' own configurations, each run whole with `signoff run -j 1`:
+
+   | configuration | CPU-min | wall time |
+   |---|---|---|
+   | eldrail_core | 2.8 | 2 min 59 s |
+   | eldrail_pass | 1.1 | 1 min 8 s |
+   | eldrail_cout | 0.5 | 33 s |
+   | eldrail_divider | 1.2 | 1 min 24 s |
+
+   Taken as 12% off the regulator's benches, the cuts would bring the 99.2 CPU-minutes of the last
+   `.ci/run` to about 88. The step pacing takes about 27% off the table's sum, which would bring it to
+   about 64. Neither estimate was checked by a `.ci/run`.
+
+Restart soon after a power-down
+-------------------------------
+
+power_cycle restarted the input only 10 us after it had reached 0 V and counted power-good's rises
+over the whole run. With the time at 0 V as a parameter (gap_us) and restart rows at gaps of 1, 3
+and 10 us, the circuit of 599993a failed (``signoff sim``, extracted core, 3.3 V, 90 ohm): at
+typical power-good rose twice on the restart ramp with gaps of 1 and 3 us, its first rise at
+1.6916, 1.7000 and 1.6985 V for gaps of 1, 3 and 10 us, and at slow the 1 us restart overshot by
+136.0 mV with two rises, the first at 1.7773 V.
+
+Cause. With the input at 0 V no device conducts above threshold, so every node that was charged
+keeps its charge for tens of us: the bias lines and ngate at 0.5 to 0.9 V, bias_ncascode at 0.5
+to 0.65 V (xstart_release partly on), x at 0.6 to 0.85 V. The input's fall also pushes the nodes
+on kick capacitors below vss: the amplifier's start to about -0.45 V through its 0.39 pF, the
+bias's kick to about -0.3 V through 75 fF from on, which itself stays near 0.38 V. On the next ramp
+start lagged the input by that much, the gate was not held low, the bias's kick started the bias
+late, and the output lagged the input; the comparator then decided on a slowly rising output from a
+bias that was not yet settled, early or late.
+
+Attempts, on a copy of the power_cycle deck with the clear circuit placed at the bench's top level
+on hierarchical node names (typical, slow and fast at gaps of 1, 3 and 10 us):
+
+- Bias lines, ngate and bias_ncascode held at vss: power-good rose once everywhere, but at 1.76 to
+  1.80 V at slow and typical, outside the window (this agrees with a trial that held the bias
+  lines while the input was below 0.3 V: one rise, at 1.784 V). x held at vss as well changed
+  nothing.
+- Also the bias's kick and on: typical and fast within the window (1.729 to 1.746 V), slow 1.804
+  to 1.818 V. The amplifier's start still began at -0.45 V.
+- Also start held at vss: slow 1.789 to 1.809 V, typical worse (1.754 to 1.764 V). Held at vss,
+  start stays at 0 V on the restart ramp until the clear lets go near an nmos threshold of input,
+  while on a first power-up it has followed the ramp from 0 V and stands near 0.9 V by then.
+- start tied to vin instead: power-good rose once at 1.730 to 1.746 V at all three corners and
+  every gap, overshoot 35 to 64 mV, casc peak 0.13 to 0.20 V (it was 0.66 to 1.47 V).
+
+The kept circuit (bias block, "power-down clear"): hold is charged from vin through a pmos diode
+onto 0.8 pF with its well on hold, so it keeps the input's highest level less a pmos threshold
+(1.6 V at fast, 1.9 V at typical and 2.2 V at slow after 3.3 V). A weak pmos (0.42/4 um) with its
+gate on vin passes hold to clear, and a 2/0.5 um nmos with its gate on vin pulls clear down, so
+clear rises only once the input is below an nmos threshold (0.55 V at fast, 0.71 V at typical,
+0.88 V at slow, as the input falls and as it rises again). clear holds ngate, kick, ib_ea, ib_fvf,
+ib_pg, ib_lim, on, bias_ncascode and the limit's start at vss, and the amplifier's start and the
+enable's sense at vin. The limit's start and the enable's sense were not in the attempts. Both sit
+on kick capacitors and are pushed below vss by the same fall: the limit's start takes the next
+kick from on, and a sense left below vss would let the first inverter see a low input on a ramp
+with en low. With the input up, hold is at or below the input, the pmos is off and clear is held
+at vss, so nothing conducts, and a line step from 3.6 to 2.1 V leaves the pull-down on.
+
+Figures (``signoff sim``, extracted core, d6b44cf): power-good rises once on every restart at 1.7356
+to 1.7370 V (typical), 1.7437 to 1.7440 V (slow) and 1.7324 to 1.7335 V (fast) for gaps of 1, 3 and
+10 us; overshoot at most 63.7, 58.1 and 31.7 mV; settling 6.3 to 6.7 us. Outside the rows: a 0.2 us
+gap at typical (one rise at 1.7368 V, 63.3 mV), ss at 85 C with 0.2 and 1 us (1.7326 and 1.7316
+V), ff at -40 C with 3 us (1.7409 V), and 1 us at 2.1 V at slow and typical (1.7309 and 1.7280 V).
+
+Against the figures of 0bc77ab in "Current limit armed from the start of a ramp" (typical, slow,
+fast, same benches, ``signoff sim --samples 0``): the first power-up overshoots by 63.3, 56.9 and
+48.8 mV (63.4, 57.2 and 48.8) with power-good rising once at 1.7336, 1.7319 and 1.7326 V (1.7347,
+1.7322 and 1.7327); the line step dips 80.9, 123.6 and 55.8 mV as before; the ground current is
+115.27 uA as before; the start into a short settles at the same currents and peaks at 46.25, 54.70
+and 52.09 mA with the ramp (46.15, 53.78 and 52.57) and 44.60, 46.81 and 48.55 mA with en (44.61,
+46.81 and 48.97), against 60 mA. Against 3b4c1d7, the input current with en low is 0.080, 0.082 and
+0.095 uA (0.080, 0.082 and 0.096). The drawn core grew from 157,809 to 160,870 um2 and passes DRC,
+LVS and core_gain.

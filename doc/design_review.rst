@@ -483,3 +483,23 @@ extracted.
        is cut at its source. The row reads 20 to 30 us after en falls, and the bench prints the
        input current 40 to 49 us after as well.
      - ``enable`` (shutdown_current, shutdown_late_ua)
+
+Restart after a power-down
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - Restart 1 to 10 us after a power-down: charged nodes let power-good rise twice or outside
+       its window.
+     - loses rows
+     - A power-down clear, powered from a held capacitor, resets them below an nmos threshold of
+       input.
+     - ``power_cycle``, restart rows
