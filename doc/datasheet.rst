@@ -146,11 +146,13 @@ Power-down and restart
 ----------------------
 
 When the input falls to 0 V, the bias lines, the start-up nodes and the nodes on kick capacitors
-would keep charge, or sit below vss, for tens of us. A power-down clear in the bias block keeps the
-input's highest level, less a pmos threshold, on 0.8 pF and, once the input falls below an nmos
-threshold (0.55 to 0.9 V over the corners), uses it to hold those nodes at vss, or the start nodes
-at vin, until the input rises past that threshold again. A restart therefore starts from the state
-of a first power-up. With the input up the clear draws no current.
+would keep charge, or sit below vss, for tens of us. A power-down clear in the bias block leaves
+0.8 pF charged from the input as it falls and, once the input is below an nmos threshold (0.6 to
+1.0 V over the corners), uses that charge to hold those nodes at vss, or the start nodes at vin,
+until the input rises past that threshold again. A restart therefore starts from the state of a
+first power-up. With the input up the clear is held off. The slower the input falls, the less
+charge is left for the clear, but the more the nodes discharge by themselves: after a 10 ms fall
+the restart still gave one rise of power-good, at 1.7335 V (fast) and 1.7310 V (slow).
 
 In the results run (``power_cycle``: 0 to 3.3 V in 10 us, 40 us held, down to 0 in 10 us, then up
 again in 10 us after 1, 3 or 10 us at 0 V, 90 ohm, extracted blocks) power-good rose once on every

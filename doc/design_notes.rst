@@ -1365,23 +1365,22 @@ on hierarchical node names (typical, slow and fast at gaps of 1, 3 and 10 us):
   every gap, overshoot 35 to 64 mV, casc peak 0.13 to 0.20 V (it was 0.66 to 1.47 V).
 
 The kept circuit (bias block, "power-down clear"): hold is charged from vin through a pmos diode
-onto 0.8 pF with its well on hold, so it keeps the input's highest level less a pmos threshold
-(1.6 V at fast, 1.9 V at typical and 2.2 V at slow after 3.3 V). A weak pmos (0.42/4 um) with its
-gate on vin passes hold to clear, and a 2/0.5 um nmos with its gate on vin pulls clear down, so
-clear rises only once the input is below an nmos threshold (0.55 V at fast, 0.71 V at typical,
-0.88 V at slow, as the input falls and as it rises again). clear holds ngate, kick, ib_ea, ib_fvf,
-ib_pg, ib_lim, on, bias_ncascode and the limit's start at vss, and the amplifier's start and the
-enable's sense at vin. The limit's start and the enable's sense were not in the attempts. Both sit
-on kick capacitors and are pushed below vss by the same fall: the limit's start takes the next
-kick from on, and a sense left below vss would let the first inverter see a low input on a ramp
-with en low. With the input up, hold is at or below the input, the pmos is off and clear is held
-at vss, so nothing conducts, and a line step from 3.6 to 2.1 V leaves the pull-down on.
+onto 0.8 pF with its well on hold, and is left charged when the input falls. A weak pmos (0.42/4 um)
+with its gate on vin passes hold to clear, and a 2/0.5 um nmos with its gate on vin pulls clear
+down, so clear rises only once the input is below an nmos threshold. clear holds ngate, kick,
+ib_ea, ib_fvf, ib_pg, ib_lim, on, bias_ncascode and the limit's start at vss, and the amplifier's
+start and the enable's sense at vin. The limit's start and the enable's sense were not in the
+attempts. Both sit on kick capacitors and are pushed below vss by the same fall: the limit's start
+takes the next kick from on, and a sense left below vss would let the first inverter see a low
+input on a ramp with en low. With the input up, clear is held at vss.
 
 Figures (``signoff sim``, extracted core, d6b44cf): power-good rises once on every restart at 1.7356
 to 1.7370 V (typical), 1.7437 to 1.7440 V (slow) and 1.7324 to 1.7335 V (fast) for gaps of 1, 3 and
 10 us; overshoot at most 63.7, 58.1 and 31.7 mV; settling 6.3 to 6.7 us. Outside the rows: a 0.2 us
 gap at typical (one rise at 1.7368 V, 63.3 mV), ss at 85 C with 0.2 and 1 us (1.7326 and 1.7316
-V), ff at -40 C with 3 us (1.7409 V), and 1 us at 2.1 V at slow and typical (1.7309 and 1.7280 V).
+V), ff at -40 C with 3 us (1.7409 V), and 1 us at 2.1 V at slow and typical (1.7309 and 1.7280 V). The figures of hold and of the input where clear acts in the attempts above
+came from the copy with the clear at the bench's top level; on the kept circuit they are those of
+the review below.
 
 Against the figures of 0bc77ab in "Current limit armed from the start of a ramp" (typical, slow,
 fast, same benches, ``signoff sim --samples 0``): the first power-up overshoots by 63.3, 56.9 and
@@ -1392,3 +1391,34 @@ and 52.09 mA with the ramp (46.15, 53.78 and 52.57) and 44.60, 46.81 and 48.55 m
 46.81 and 48.97), against 60 mA. Against 3b4c1d7, the input current with en low is 0.080, 0.082 and
 0.095 uA (0.080, 0.082 and 0.096). The drawn core grew from 157,809 to 160,870 um2 and passes DRC,
 LVS and core_gain.
+
+A fresh helper read the change and ran 34 cases on it (``signoff sim``, extracted core, no
+mismatch, commit d6b44cf) and found no row that fails. Its findings:
+
+- The two devices that make clear both conduct while a falling input is between their thresholds
+  and drain hold, the more the slower the fall. At the restart hold read 1.96, 2.10 and 2.16 V
+  after a 1 us fall from 3.3 V (fast, typical, slow), 1.62 V at typical after a 10 us fall, 0.98,
+  1.28 and 1.62 V after a 100 us fall, and 0.74 V (fast) and 1.42 V (slow) after a 1 ms fall. A
+  10 ms fall, run afterwards, left 0.58 V on hold and 0.32 V on clear at fast (1.19 V at slow), but
+  the cleared nodes had discharged by themselves (ngate 6 mV, the kick 0 V) and power-good rose
+  once, at 1.7335 V (fast) and 1.7310 V (slow), with 54.2 and 30.3 mV of overshoot. The clear was
+  left as it is, and its comments and these documents now say what hold does.
+- hold sits 0.14 to 0.46 V below a steady input (fast, typical, slow at 3.6 V), carried up by the
+  diode's source junction into its well, so a drawn bias block needs a well of its own on hold.
+  The comment says so. The substrate pnp of that junction is not in the models.
+- After a line step from 3.6 to 2.1 V in 1 us the pmos conducts for more than 25 us while hold
+  drains towards the new input. clear peaked at 0.78, 0.27 and 0.045 mV (fast, typical, slow).
+- clear falls through 0.3 V on a restart at an input of 0.61 to 0.69 V (fast), 0.79 to 0.83 V
+  (typical) and 0.96 to 0.97 V (slow), a little higher on a 1 us ramp.
+- With a 1 us fall at slow the whole-run count of power-good's rises read 3, from one time point
+  at 1.89 V while the comparator's o2 stayed at 0 V, which points to the integration during the
+  fast collapse. The restart ramp itself rose once. A row on a fast fall would need a finer step
+  there.
+- Cases with one rise on the restart: the rows' own case; 1 us falls at the three corners
+  (1.7303 to 1.7435 V, 63.5 mV at most); dips to 0.6, 0.8 and 1.0 V at the three corners (1.7275 to
+  1.7526 V, 53.7 mV at most); 100 us falls (1.7325 to 1.7375 V, 63.8 mV at most); 1 ms falls at
+  slow and fast; a 1 ms gap at fast and slow (hold still at 1.18 and 1.90 V). Ramps faster than the
+  specification's 10 us overshoot: a first power-up in 1 us by 711 mV with clear at 6 uV throughout,
+  and a dip to 0.3 V with a 1 us return by 182 to 195 mV (not run without the clear).
+- Not run: mismatch samples, falls slower than 10 ms, input ripple, en toggled while clear is
+  high, the crossings of the ranges.

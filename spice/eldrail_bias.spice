@@ -62,14 +62,18 @@ xoff_kick kick off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 
 * power-down clear
 * with the input at 0 V the bias lines, the kick and the start nodes keep charge for tens of us,
-* and a power-up from there starts late and lets power-good rise twice. hold keeps the input's
-* highest level less a pmos threshold, and clear takes it once the input falls below an nmos
-* threshold (0.55 to 0.9 V), so every such node is held at vss, or start at vin, until the input
-* rises past that threshold again. Nothing conducts while the input is up
+* and a power-up from there starts late and lets power-good rise twice. hold is left charged when
+* the input falls, and clear takes it once the input is below an nmos threshold (0.6 to 1.0 V over
+* the corners), so every such node is held at vss, or start at vin, until the input rises past
+* that threshold again
+* the diode's source junction into the well on hold carries hold to 0.14 to 0.46 V below the input,
+* a forward bias that a drawn block must keep in a well of its own, away from the substrate pnp
 xclear_hold_diode hold hold vin hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.8 pF, many times the gates and the wiring that clear drives
 xclear_hold_cap hold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* weak, so the pull-down wins as soon as the input passes its threshold
+* both conduct while a falling input is between their thresholds and drain part of hold, the more
+* the slower the fall. The pmos is weak, so the pull-down wins as soon as the input passes its
+* threshold
 xclear_up clear vin hold hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclear_down clear vin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ngate, the kick (pushed below vss by on falling), the output lines and on itself

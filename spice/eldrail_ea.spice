@@ -112,7 +112,6 @@ xoff_ncascode bias_ncascode off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=
 * a ramp with en low would otherwise leave start high and its pull-downs against the gate hold
 xoff_start start off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-
 * power-down clear
 * bias_ncascode left charged keeps xstart_release partly on, and start left below vss by the
 * input's fall lags the next ramp. start is tied to vin rather than vss, so that it rides the

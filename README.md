@@ -429,14 +429,19 @@ from there started late, and power-good rose twice or outside its window (`doc/d
 "Restart soon after a power-down").
 
 The bias block holds the power-down clear. hold is charged from vin through a pmos diode onto
-0.8 pF, with its well on hold, so it keeps the input's highest level less a pmos threshold. A weak
-pmos with its gate on vin passes hold to the line clear, and an nmos with its gate on vin pulls
-clear down, so clear rises only while the input is below an nmos threshold: 0.55, 0.71 and 0.88 V
-at fast, typical and slow, as the input falls and as it rises again. clear holds ngate, the kick,
-the four bias lines, on, the amplifier's bias_ncascode and the limit's start at vss, and the
-amplifier's start and the enable's sense at vin, so that they ride the next ramp from its foot as
-on a first power-up. With the input up, hold is at or below the input and clear is held at vss, so
-the clear draws no current and a line step leaves it off.
+0.8 pF, with its well on hold, and is left charged when the input falls. A weak pmos with its gate
+on vin passes hold to the line clear, and an nmos with its gate on vin pulls clear down, so clear
+rises only while the input is below an nmos threshold: 0.6 to 0.7 V at fast, 0.8 V at typical and
+1.0 V at slow, as the input falls and as it rises again. clear holds ngate, the kick, the four bias
+lines, on, the amplifier's bias_ncascode and the limit's start at vss, and the amplifier's start
+and the enable's sense at vin, so that they ride the next ramp from its foot as on a first
+power-up. With the input up, clear is held at vss and nothing that it drives conducts. The two
+devices that make clear both conduct while a falling input is between their thresholds, so hold
+keeps less charge the slower the input falls: at the restart hold reads 1.96 to 2.16 V after a
+1 us fall from 3.3 V, 1.62 V at typical after a 10 us fall and 0.58 V at fast after a 10 ms fall,
+where clear reaches only 0.32 V. A slow fall also leaves the cleared nodes time to discharge, and
+the restart after a 10 ms fall still gave one rise of power-good at 1.7335 V (fast) and 1.7310 V
+(slow).
 
 | restart after 1, 3 and 10 us at 0 V (results run, 3.3 V, 90 ohm) | slow | typical | fast |
 |---|---|---|---|
@@ -449,5 +454,7 @@ the clear draws no current and a line step leaves it off.
 0.2 us gap at typical, one rise at 1.7326 and 1.7316 V with 0.2 and 1 us at ss and 85 C, at
 1.7409 V with 3 us at ff and -40 C, and at 1.7309 and 1.7280 V with 1 us and a 2.1 V input at slow
 and typical. With en held low through 1 kohm for the whole cycle and a 1 us gap, the output stayed
-below 0.5 mV and power-good below 65 mV at the three corners (all on commit d6b44cf). A restart
-after a fall slower than 10 us was not run.
+below 0.5 mV and power-good below 65 mV at the three corners. Falls of 1 us, 100 us, 1 ms and
+10 ms, dips to 0.6, 0.8 and 1.0 V, and a gap of 1 ms each gave one rise of power-good on the
+restart, at 1.7275 to 1.7526 V, with at most 63.8 mV of overshoot (all on the circuit of commit
+d6b44cf, not every case at every corner; `doc/design_notes.rst` lists them).
