@@ -95,7 +95,9 @@ Operating conditions
    * - Input voltage
      - 2.1 to 3.6 V
      - The power testbenches ramp it from 0 in 10 us, and bias start-up is also checked with
-       ramps of 1 us and 1 ms.
+       ramps of 1 us and 1 ms. The power-up figures hold for ramps of 10 us or slower at 20 mA.
+       On faster ramps the output follows the input above 1.8 V until the bias starts, and with a
+       light load the overshoot exceeds 90 mV.
    * - Load current
      - 0.1 to 20 mA
      - Load steps are checked with edges of 1 us.
@@ -211,8 +213,9 @@ run (CI run of commit d6b44cf) with the input at 3.6 V and the drawn blocks extr
 
 The ground current at 20 mA includes the sense finger's 1% of the load, which flows to vss. The
 specification's ground current is taken at 0.1 mA, where the finger carries 1 uA. Power-good falls
-during the short and rises once after its release. The short is released by a conductance that
-falls six decades in 1 us. With 30 mismatch samples at slow and 3.6 V the output moves by 0.022% at most
+during the short and rises once after its release at the slow, typical and fast corners; with slow
+transistors at 85 C it can rise twice just after the release. The short is released by a
+conductance that falls six decades in 1 us. With 30 mismatch samples at slow and 3.6 V the output moves by 0.022% at most
 from 20 to 24 mA (results run). In a run of the limit bench with every block a schematic, on the circuit
 of commit 73266e1, the dc current into the short spread from 38.9 to 55.1 mA over 30 samples at
 slow and fast, each at -40 and 85 C.

@@ -1422,3 +1422,16 @@ mismatch, commit d6b44cf) and found no row that fails. Its findings:
   and a dip to 0.3 V with a 1 us return by 182 to 195 mV (not run without the clear).
 - Not run: mismatch samples, falls slower than 10 ms, input ripple, en toggled while clear is
   high, the crossings of the ranges.
+
+Datasheet statements narrowed: power-good after a short, and input ramps
+------------------------------------------------------------------------
+
+Two sentences of the datasheet claimed more than the project's rows judge. The short rows run at
+the three corners, where slow is at -40 C; runs outside the committed benches (decks not kept, not
+repeated for this change) at slow, 3.6 V and 85 C saw power-good rise twice just after a short's
+release, both for the short rows' release and for a power-up into the short released later. The
+power-up rows ramp the input in 10 us at 20 mA; runs of the same kind with faster ramps carried
+the output above 1.8 V with the input until the bias started, and a 10 us ramp at 0.1 mA overshot
+by more than the power-up row's 90 mV. No specification row is missed by either: the operating
+conditions and the current limit section of ``doc/datasheet.rst`` now say where each figure holds.
+No row was added for either case, and no device was changed.
